@@ -1,0 +1,31 @@
+# ==============================================================================
+# Makefile    build and test targets, sram16x16
+# ==============================================================================
+
+COSIM_SOURCES = cosim/sram_cosim.sv cosim/sram_test_driver.sv rtl/sram_sequencer.sv
+COSIM_LIBRARY = build/cosim/sram_cosim.so
+
+.PHONY: all test clean
+
+all: $(COSIM_LIBRARY)
+
+# ------------------------------------------------------------------------------
+# d_cosim library
+# ------------------------------------------------------------------------------
+# vlnggen names its library after the first source ending in .v and finds
+# none among .sv files, so it writes ".so", which is renamed here.
+$(COSIM_LIBRARY): $(COSIM_SOURCES)
+	rm -rf build/cosim
+	mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen -- -Wall --top-module sram_cosim \
+		$(addprefix $(CURDIR)/,$(COSIM_SOURCES))
+	mv build/cosim/.so $@
+
+# ------------------------------------------------------------------------------
+# Tests
+# ------------------------------------------------------------------------------
+test:
+	python3 -m pytest -q tests
+
+clean:
+	rm -rf build/cosim

@@ -1,0 +1,40 @@
+Corner pattern test of the macro with the co-simulated sequencer
+* ==============================================================================
+* corners.sp    checkerboard and inverse, both modes
+* ==============================================================================
+
+.include $ROOT/cells/sram16x16.spice
+.include $ROOT/benches/harness.spice
+.include $ROOT/benches/macro_ic.spice
+
+* ------------------------------------------------------------------------------
+* Supplies and clock
+* ------------------------------------------------------------------------------
+* The macro has its own supply, so that its charge excludes the bench.
+Vmacro vmacro 0 {vdd}
+Vbench vbench 0 {vdd}
+Vclock clock_source 0 PULSE(0 {vdd} 5n 100p 100p 4.9n 10n)
+Rclock clock_source clock 100
+
+* ------------------------------------------------------------------------------
+* Sequencer, checker and macro
+* ------------------------------------------------------------------------------
+Xharness clock a0 a1 a2 a3
++ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++ we speed pre_n wl_en
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
++ done vbench 0 harness program=1
+
+Xmacro a0 a1 a2 a3
++ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++ we speed pre_n wl_en
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
++ vmacro 0 sram16x16
+
+.tran 20p 995n 0 100p
+
+.control
+save v(done)
+run
+.endc
+.end

@@ -1,0 +1,90 @@
+* ==============================================================================
+* control.spice    precharge, wordline, write and sense-enable timing
+* ==============================================================================
+
+.subckt control pre_n wl_en we speed tap_a tap_b pre_b wl_gate rwl wr_en sae
++ vdd vss
+
+* input inverters
+XMspdn     speed_b speed    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMspdp     speed_b speed    vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMwen      we_b    we       vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMwep      we_b    we       vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* precharge release, held while any of rwl, wr_en or the row copy is high
+* four pfets in series, so 2 um each; the rising pre_b comes through the nfets
+XMpren0    pre_bn  pre_n    vss     vss  sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMpren1    pre_bn  rwl      vss     vss  sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMpren2    pre_bn  wr_en    vss     vss  sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMpren3    pre_bn  wl_track vss     vss  sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMprep0    pre_s1  pre_n    vdd     vdd  sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+XMprep1    pre_s2  rwl      pre_s1  vdd  sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+XMprep2    pre_s3  wr_en    pre_s2  vdd  sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+XMprep3    pre_bn  wl_track pre_s3  vdd  sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+
+* pre_b driver: 16 precharge sets of three PMOS gates and the replica, about 130 fF
+XMprbn     pre_b   pre_bn   vss     vss  sky130_fd_pr__nfet_01v8 w=3.0  l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58
+XMprbp     pre_b   pre_bn   vdd     vdd  sky130_fd_pr__pfet_01v8 w=6.0  l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58
+
+* row window, wl_en after precharge is off
+XMwinn0    win_n   wl_en    win_s   vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMwinn1    win_s   pre_b    vss     vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMwinp0    win_n   wl_en    vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMwinp1    win_n   pre_b    vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* rwl driver, a copy of the row driver
+XMrwln     rwl     win_n    vss     vss  sky130_fd_pr__nfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+XMrwlp     rwl     win_n    vdd     vdd  sky130_fd_pr__pfet_01v8 w=4.0  l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58
+
+* wl_gate, closed by the selected tap in a read
+* drives eight predecoder NAND3 inputs and the row copy, about 30 fF
+XMwlgn0    wl_gate win_n    vss     vss  sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XMwlgn1    wl_gate fire     vss     vss  sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XMwlgp0    wl_gate win_n    wlg_s   vdd  sky130_fd_pr__pfet_01v8 w=3.0  l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58
+XMwlgp1    wlg_s   fire     vdd     vdd  sky130_fd_pr__pfet_01v8 w=3.0  l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58
+
+* row copy for the falling edge, four stages like the decoder
+XMtrk0n    trk1    wl_gate  vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMtrk0p    trk1    wl_gate  vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMtrk1n    trk2    trk1     vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMtrk1p    trk2    trk1     vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMtrk2n    trk3    trk2     vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMtrk2p    trk3    trk2     vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMtrk3n    wl_track trk3     vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMtrk3p    wl_track trk3     vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* tap select, speed 1 takes tap_a
+XMseln0    sel_n   speed    sels1   vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMseln1    sels1   tap_a    vss     vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMseln2    sel_n   speed_b  sels2   vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMseln3    sels2   tap_b    vss     vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMselp0    selt    speed    vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMselp1    selt    tap_a    vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMselp2    sel_n   speed_b  selt    vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMselp3    sel_n   tap_b    selt    vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+
+* read gate, no sense enable in a write
+XMfirn0    fire    sel_n    vss     vss  sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMfirn1    fire    we       vss     vss  sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMfirp0    fire    sel_n    fir_s   vdd  sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+XMfirp1    fir_s   we       vdd     vdd  sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+
+* sae driver, two stages into 16 sense amplifiers
+XMsae0n    sae_n   fire     vss     vss  sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XMsae0p    sae_n   fire     vdd     vdd  sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+XMsae1n    sae     sae_n    vss     vss  sky130_fd_pr__nfet_01v8 w=4.0  l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58
+XMsae1p    sae     sae_n    vdd     vdd  sky130_fd_pr__pfet_01v8 w=8.0  l=0.15 ad=2.32  as=2.32  pd=16.58 ps=16.58
+
+* write enable, the row window in a write
+XMwren0    wre_0   win_n    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMwren1    wre_0   we_b     vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMwrep0    wre_0   win_n    wre_s   vdd  sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XMwrep1    wre_s   we_b     vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+
+* wr_en driver, 16 write drivers
+XMwr0n     wre_1   wre_0    vss     vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMwr0p     wre_1   wre_0    vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMwr1n     wr_en   wre_1    vss     vss  sky130_fd_pr__nfet_01v8 w=3.0  l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58
+XMwr1p     wr_en   wre_1    vdd     vdd  sky130_fd_pr__pfet_01v8 w=6.0  l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58
+
+.ends control

@@ -1,0 +1,103 @@
+* ==============================================================================
+* replica.spice    two-segment replica bitline with detector taps
+* ==============================================================================
+* The dummy cells repeat the bitcell's devices and sizes, which they must
+* track, with the storage nodes tied so that no state has to be set.
+
+* ------------------------------------------------------------------------------
+* Dummy cell that holds 0 and pulls the segment down
+* ------------------------------------------------------------------------------
+.subckt replica_pull wl rbl vdd vss
+XMax0 rbl wl  q   vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMpd0 q   vdd vss vss sky130_fd_pr__nfet_01v8     w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XMpu0 q   vdd vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.30 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* far half, a wordline load only
+XMax1 vdd wl  vdd vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+.ends replica_pull
+
+* ------------------------------------------------------------------------------
+* Dummy cell that holds 1 with its wordline off, a bitline load
+* ------------------------------------------------------------------------------
+.subckt replica_load rbl vdd vss
+XMax0 rbl vss q   vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMpd0 q   vss vss vss sky130_fd_pr__nfet_01v8     w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XMpu0 q   vss vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.30 ad=0.122 as=0.122 pd=1.42 ps=1.42
+.ends replica_load
+
+* ------------------------------------------------------------------------------
+* Access gate, the wordline load of a cell not in the segment
+* ------------------------------------------------------------------------------
+.subckt replica_gate wl vss
+XMax0 vss wl  vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+.ends replica_gate
+
+* ------------------------------------------------------------------------------
+* Segment of 8 cells, 3 of them pulling, with precharge and detector
+* ------------------------------------------------------------------------------
+.subckt replica_segment wl pre_b rbl tap vdd vss
+
+* pulling cells, kA = 3
+Xc0 wl rbl vdd vss replica_pull
+Xc1 wl rbl vdd vss replica_pull
+Xc2 wl rbl vdd vss replica_pull
+
+* load cells
+Xc3 rbl vdd vss replica_load
+Xc4 rbl vdd vss replica_load
+Xc5 rbl vdd vss replica_load
+Xc6 rbl vdd vss replica_load
+Xc7 rbl vdd vss replica_load
+
+* rest of a row's 32 access gates
+Xg0  wl vss replica_gate
+Xg1  wl vss replica_gate
+Xg2  wl vss replica_gate
+Xg3  wl vss replica_gate
+Xg4  wl vss replica_gate
+Xg5  wl vss replica_gate
+Xg6  wl vss replica_gate
+Xg7  wl vss replica_gate
+Xg8  wl vss replica_gate
+Xg9  wl vss replica_gate
+Xg10 wl vss replica_gate
+Xg11 wl vss replica_gate
+Xg12 wl vss replica_gate
+Xg13 wl vss replica_gate
+Xg14 wl vss replica_gate
+Xg15 wl vss replica_gate
+Xg16 wl vss replica_gate
+Xg17 wl vss replica_gate
+Xg18 wl vss replica_gate
+Xg19 wl vss replica_gate
+Xg20 wl vss replica_gate
+Xg21 wl vss replica_gate
+Xg22 wl vss replica_gate
+Xg23 wl vss replica_gate
+Xg24 wl vss replica_gate
+Xg25 wl vss replica_gate
+
+* precharge, one side of the column's set
+XMpc rbl pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+
+* detector, trips near mid-rail
+XMdn tap rbl   vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMdp tap rbl   vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+.ends replica_segment
+
+* ------------------------------------------------------------------------------
+* Replica
+* ------------------------------------------------------------------------------
+.subckt replica rwl pre_b tap_a tap_b rbl_a rbl_b rwl_b vdd vss
+
+* segment A on rwl
+Xa rwl   pre_b rbl_a tap_a vdd vss replica_segment
+
+* row driver copy from tap_a, the wordline of segment B
+XMbn0 tap_an tap_a  vss vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XMbp0 tap_an tap_a  vdd vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+XMbn1 rwl_b  tap_an vss vss sky130_fd_pr__nfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+XMbp1 rwl_b  tap_an vdd vdd sky130_fd_pr__pfet_01v8 w=4.0  l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58
+
+* segment B on rwl_b
+Xb rwl_b pre_b rbl_b tap_b vdd vss replica_segment
+.ends replica

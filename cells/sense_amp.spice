@@ -1,0 +1,93 @@
+* ==============================================================================
+* sense_amp.spice    StrongARM sense amplifier with output latch
+* ==============================================================================
+
+.subckt sense_amp bl blb sae dout vdd vss
+
+* ------------------------------------------------------------------------------
+* Isolation
+* ------------------------------------------------------------------------------
+* The isolation opens once the latch has decided (sa or sb high), not on the
+* sae edge. Floating input gates follow their sources through Cgs as the tail
+* falls, which slowed the decision past 1 ns and let the isolation Vth set
+* 0.15 mV of offset per mV.
+* 2.0/0.15: its Ron carries the input kick while the latch decides, so its
+* Vth mismatch enters the offset (about 0.13 mV per mV at 1.0/0.15)
+XMisa  inp  iso bl   vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMisb  inn  iso blb  vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ------------------------------------------------------------------------------
+* StrongARM latch
+* ------------------------------------------------------------------------------
+* tail
+* two 2.0/0.15 fingers: fast pull of the input pair sources
+XMtl0  tail sae vss  vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMtl1  tail sae vss  vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* input pair
+* three 2.0/0.5 fingers a side: 3.5 mV pair sigma
+XMia0  xa   inp tail vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMia1  xa   inp tail vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMia2  xa   inp tail vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMib0  xb   inn tail vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMib1  xb   inn tail vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMib2  xb   inn tail vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* cross-coupled nfets
+* two 2.0/0.5 fingers a side: 4.3 mV pair sigma, 0.9 mV per mV at the input
+XMna0  oa   ob  xa   vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMna1  oa   ob  xa   vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMnb0  ob   oa  xb   vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMnb1  ob   oa  xb   vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* cross-coupled pfets
+* 2.0/0.3: 10.7 mV pair sigma, acts only late in regeneration
+XMpa   oa   ob  vdd  vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpb   ob   oa  vdd  vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* reset
+* 0.5/0.15: restores every node within the precharge phase, equal on both sides
+XMroa  oa   sae vdd  vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMrob  ob   sae vdd  vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMrxa  xa   sae vdd  vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMrxb  xb   sae vdd  vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* ------------------------------------------------------------------------------
+* Output latch
+* ------------------------------------------------------------------------------
+* buffers
+* Equal inverter loads on oa and ob whatever the latch holds. A NAND latch
+* driven straight from oa and ob loaded them by the stored bit and gave
+* +-2.4 mV of hysteresis at tt.
+* 0.5/0.15 and 1.0/0.15: small load on the latch nodes
+XMban  sa   oa  vss  vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMbap  sa   oa  vdd  vdd sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XMbbn  sb   ob  vss  vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMbbp  sb   ob  vdd  vdd sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+
+* SR latch, sa high sets q
+* NOR pair, series pull-ups 1.5/0.15 against the 0.5/0.15 pull-downs
+XMsp0  q    sb  sq   vdd sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMsp1  sq   qb  vdd  vdd sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMsn0  q    sb  vss  vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMsn1  q    qb  vss  vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMrp0  qb   sa  sqb  vdd sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMrp1  sqb  q   vdd  vdd sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMrn0  qb   sa  vss  vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMrn1  qb   q   vss  vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* isolation control, off once either side is set
+* minimum NOR and inverter, delay does not matter here
+XMip0  iso_m sa    vdd   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMip1  iso_n sb    iso_m vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMin0  iso_n sa    vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMin1  iso_n sb    vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMiop  iso   iso_n vdd   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMion  iso   iso_n vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* output stage
+* 2.0/0.15 and 1.0/0.15: drives a kit buffer and 10 fF of wire
+XMop   dout qb  vdd  vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+XMon   dout qb  vss  vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+
+.ends sense_amp

@@ -1,0 +1,272 @@
+// =============================================================================
+// sram_test_driver.sv    test programs and read checker, sram16x16
+// =============================================================================
+
+module sram_test_driver (
+    input  logic        clk,
+    input  logic [1:0]  program_select,
+    input  logic [15:0] dout,
+    output logic [3:0]  addr_q,
+    output logic [15:0] din_q,
+    output logic        we_q,
+    output logic        speed_q,
+    output logic        pre_n,
+    output logic        wl_en,
+    output logic        done,
+    output logic        skew
+);
+
+    localparam logic [1:0]  PROGRAM_PATTERNS = 2'd0;
+    localparam logic [1:0]  PROGRAM_CORNERS  = 2'd1;
+    localparam logic [1:0]  PROGRAM_READ     = 2'd2;
+    localparam logic [1:0]  PROGRAM_UNUSED   = 2'd3;
+
+    localparam logic [15:0] READ_WORD        = 16'h5AA5;
+    localparam logic [15:0] SKEW_WORD        = 16'h3C3C;
+
+    // -------------------------------------------------------------------------
+    // Test programs
+    // -------------------------------------------------------------------------
+    typedef struct packed {
+        logic        last;
+        logic        en;
+        logic        skew;
+        logic        we;
+        logic        speed;
+        logic [3:0]  addr;
+        logic [15:0] data;
+    } command_t;
+
+    function automatic logic [15:0] pattern_word(input logic [1:0] pattern,
+                                                 input logic [3:0] addr);
+        case (pattern)
+            2'd0:    pattern_word = addr[0] ? 16'hAAAA : 16'h5555;
+            2'd1:    pattern_word = addr[0] ? 16'h5555 : 16'hAAAA;
+            default: pattern_word = 16'd1 << addr;
+        endcase
+    endfunction
+
+    // Each pattern takes 48 steps: 16 writes, 16 fast reads, 16 robust reads.
+    // A read drives din with the inverse of the word it expects, so that data
+    // leaking from din to dout fails every bit.
+    function automatic command_t pattern_command(input logic [7:0] step,
+                                                 input logic [7:0] last_step);
+        logic [1:0] pattern;
+        logic [1:0] phase;
+        command_t   command;
+        pattern       = 2'(step / 8'd48);
+        phase         = 2'((step % 8'd48) / 8'd16);
+        command.addr  = step[3:0];
+        command.en    = 1'b1;
+        command.skew  = 1'b0;
+        command.we    = (phase == 2'd0);
+        command.speed = (phase == 2'd1);
+        command.data  = pattern_word(pattern, step[3:0]);
+        if (!command.we)
+            command.data = ~command.data;
+        command.last  = (step == last_step);
+        return command;
+    endfunction
+
+    // Writes at addresses 0 and 15, then reads 0, 15, 0, 15 in fast mode and
+    // again in robust mode, so that consecutive reads differ in every address
+    // and data bit. After one idle step the bench delays the address pins
+    // against wl_en (skew), writes addresses 2 and 0, which differ in a1
+    // only, and reads both back in fast mode.
+    function automatic command_t read_command(input logic [7:0] step);
+        command_t command;
+        command.en    = (step != 8'd10);
+        command.skew  = (step > 8'd10);
+        command.last  = (step == 8'd14);
+        if (step < 8'd10) begin
+            command.addr  = step[0] ? 4'd15 : 4'd0;
+            command.we    = (step < 8'd2);
+            command.speed = (step >= 8'd2) && (step < 8'd6);
+            command.data  = step[0] ? ~READ_WORD : READ_WORD;
+        end else begin
+            command.addr  = step[0] ? 4'd2 : 4'd0;
+            command.we    = (step < 8'd13);
+            command.speed = 1'b1;
+            command.data  = step[0] ? SKEW_WORD : ~SKEW_WORD;
+        end
+        if (!command.we)
+            command.data = ~command.data;
+        return command;
+    endfunction
+
+    function automatic command_t program_command(input logic [1:0] select,
+                                                 input logic [7:0] step);
+        case (select)
+            PROGRAM_PATTERNS: program_command = pattern_command(step, 8'd143);
+            PROGRAM_CORNERS:  program_command = pattern_command(step, 8'd95);
+            PROGRAM_READ:     program_command = read_command(step);
+            default:          program_command = '0;
+        endcase
+    endfunction
+
+    // -------------------------------------------------------------------------
+    // Power-on reset
+    // -------------------------------------------------------------------------
+    // The sequencer is held in reset from time zero to the first rising edge,
+    // where the program select is also sampled.
+    logic       rst_n;
+    logic       running;
+    logic [1:0] program_q;
+
+    initial begin
+        rst_n   = 1'b0;
+        running = 1'b0;
+    end
+
+    always @(posedge clk) begin
+        if (!running) begin
+            program_q <= program_select;
+            rst_n     <= 1'b1;
+            running   <= 1'b1;
+        end
+    end
+
+    // -------------------------------------------------------------------------
+    // Command issue
+    // -------------------------------------------------------------------------
+    // Commands are registered here and latched by the sequencer one edge
+    // later, and a read is checked at the edge after that.
+    logic        en, we, speed;
+    logic [3:0]  addr;
+    logic [15:0] din;
+    logic [7:0]  step;
+    logic        issuing;
+    command_t    command;
+    logic [15:0] shadow [16];
+
+    assign command = program_command(program_q, step);
+
+    always_ff @(posedge clk) begin
+        if (!running) begin
+            en      <= 1'b0;
+            skew    <= 1'b0;
+            we      <= 1'b0;
+            speed   <= 1'b0;
+            addr    <= 4'd0;
+            din     <= 16'd0;
+            step    <= 8'd0;
+            issuing <= 1'b1;
+        end else if (issuing && program_q != PROGRAM_UNUSED) begin
+            en    <= command.en;
+            skew  <= command.skew;
+            we    <= command.we;
+            speed <= command.speed;
+            addr  <= command.addr;
+            din   <= command.data;
+            if (command.en && command.we)
+                shadow[command.addr] <= command.data;
+            step    <= step + 8'd1;
+            issuing <= !command.last;
+        end else begin
+            en      <= 1'b0;
+            issuing <= 1'b0;
+        end
+    end
+
+    sram_sequencer sequencer (
+        .clk     (clk),
+        .rst_n   (rst_n),
+        .en      (en),
+        .we      (we),
+        .speed   (speed),
+        .addr    (addr),
+        .din     (din),
+        .addr_q  (addr_q),
+        .din_q   (din_q),
+        .we_q    (we_q),
+        .speed_q (speed_q),
+        .pre_n   (pre_n),
+        .wl_en   (wl_en)
+    );
+
+    // -------------------------------------------------------------------------
+    // Read checker
+    // -------------------------------------------------------------------------
+    // The totals are printed at the edge that checks the last read.
+    logic        issued_valid, latched_valid;
+    logic        read_issued, read_latched;
+    logic        skew_issued, skew_latched;
+    logic        last_issued, last_latched;
+    logic [15:0] expected_issued, expected_latched;
+    int unsigned bit_errors, bits_checked, skew_errors, skew_checked;
+    int unsigned errors_now, checked_now, skew_errors_now, skew_checked_now;
+
+    always_comb begin
+        errors_now       = bit_errors;
+        checked_now      = bits_checked;
+        skew_errors_now  = skew_errors;
+        skew_checked_now = skew_checked;
+        if (latched_valid && read_latched && !skew_latched) begin
+            errors_now  = errors_now + count_wrong(dout, expected_latched);
+            checked_now = checked_now + 16;
+        end
+        if (latched_valid && read_latched && skew_latched) begin
+            skew_errors_now  = skew_errors_now + count_wrong(dout, expected_latched);
+            skew_checked_now = skew_checked_now + 16;
+        end
+    end
+
+    always @(posedge clk) begin
+        if (!running) begin
+            issued_valid     <= 1'b0;
+            latched_valid    <= 1'b0;
+            read_issued      <= 1'b0;
+            read_latched     <= 1'b0;
+            skew_issued      <= 1'b0;
+            skew_latched     <= 1'b0;
+            last_issued      <= 1'b0;
+            last_latched     <= 1'b0;
+            expected_issued  <= 16'd0;
+            expected_latched <= 16'd0;
+            bit_errors       <= 0;
+            bits_checked     <= 0;
+            skew_errors      <= 0;
+            skew_checked     <= 0;
+            done             <= 1'b0;
+        end else begin
+            issued_valid     <= issuing && program_q != PROGRAM_UNUSED;
+            read_issued      <= command.en && !command.we;
+            skew_issued      <= command.skew;
+            last_issued      <= command.last;
+            expected_issued  <= shadow[command.addr];
+            latched_valid    <= issued_valid;
+            read_latched     <= read_issued;
+            skew_latched     <= skew_issued;
+            last_latched     <= last_issued;
+            expected_latched <= expected_issued;
+
+            bit_errors   <= errors_now;
+            bits_checked <= checked_now;
+            skew_errors  <= skew_errors_now;
+            skew_checked <= skew_checked_now;
+
+            if (latched_valid && last_latched) begin
+                done <= 1'b1;
+                $display("bit_errors = %0d", errors_now);
+                $display("bits_checked = %0d", checked_now);
+                if (program_q == PROGRAM_READ) begin
+                    $display("skew_bit_errors = %0d", skew_errors_now);
+                    $display("skew_bits_checked = %0d", skew_checked_now);
+                end
+                $display("program_done = 1");
+            end
+        end
+    end
+
+    // Compared bit by bit with !== so that an unknown or floating bit counts
+    // as wrong in a four-state simulator.
+    function automatic int unsigned count_wrong(input logic [15:0] actual,
+                                                input logic [15:0] expected);
+        int unsigned wrong = 0;
+        for (int i = 0; i < 16; i++)
+            if (actual[i] !== expected[i])
+                wrong++;
+        return wrong;
+    endfunction
+
+endmodule

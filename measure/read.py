@@ -1,0 +1,196 @@
+# ==============================================================================
+# read.py    access, bitline split and energy of the read bench
+# ==============================================================================
+
+import os
+import sys
+
+import numpy as np
+
+DATA = "read.data"
+BITS = 16
+ADDRESS_BITS = 4
+ADDRESS_WINDOW = 2e-9
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Input
+# ------------------------------------------------------------------------------
+def load(path):
+    """Vectors of a wrdata file written with wr_vecnames and wr_singlescale."""
+    try:
+        with open(path) as handle:
+            names = handle.readline().lower().split()
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{path}: {error}") from error
+    if not names or names[0] != "time" or data.shape[1] != len(names):
+        raise MeasureError(f"{path}: the header does not name every column")
+    if data.shape[0] < 10 or not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: too few rows, or values that are not finite")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasureError(f"{path}: time does not rise")
+    wave = {name: data[:, column] for column, name in enumerate(names)}
+    wanted = (["v(wl_en)", "v(we)", "v(speed)", "v(xmacro.sae)", "v(xharness.skew_ramp)", "i(vmacro)"]
+              + [f"v(a{bit})" for bit in range(ADDRESS_BITS)]
+              + [f"v({pin}{bit})" for pin in ("d", "q", "xmacro.bl", "xmacro.blb", "xmacro.wl") for bit in range(BITS)])
+    if missing := [name for name in wanted if name not in wave]:
+        raise MeasureError(f"{path}: no vector {', '.join(missing[:4])}")
+    return wave
+
+
+# ------------------------------------------------------------------------------
+# Waveform helpers
+# ------------------------------------------------------------------------------
+def crossings(time, values, level, direction=0):
+    """Times at which values cross level, rising (1), falling (-1) or both (0)."""
+    above = values > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    if direction:
+        index = index[above[index + 1] == (direction > 0)]
+    span = values[index + 1] - values[index]
+    return time[index] + (level - values[index]) * (time[index + 1] - time[index]) / span
+
+
+def at(time, values, instant):
+    return float(np.interp(instant, time, values))
+
+
+def first(times, start, stop):
+    inside = times[(times >= start) & (times < stop)]
+    return float(inside[0]) if inside.size else None
+
+
+# ------------------------------------------------------------------------------
+# Cycles
+# ------------------------------------------------------------------------------
+def cycles(wave, vdd):
+    """One entry for each wordline window, with what the pins asked for."""
+    time, half = wave["time"], vdd / 2
+    starts = crossings(time, wave["v(wl_en)"], half, 1)
+    ends = crossings(time, wave["v(wl_en)"], half, -1)
+    if starts.size < 2:
+        raise MeasureError("fewer than two cycles in the run")
+    period = float(np.median(np.diff(starts)))
+    found = []
+    for number, start in enumerate(starts):
+        end = first(ends, start, time[-1] + 1)
+        if end is None:
+            raise MeasureError(f"the window opened at {start * 1e9:.2f} ns never closes")
+        middle = (start + end) / 2
+        level = {name: at(time, wave[name], middle) > half for name in ("v(we)", "v(speed)", "v(xharness.skew_ramp)")}
+        found.append({
+            "start": start,
+            "end": end,
+            "next": starts[number + 1] if number + 1 < starts.size else time[-1],
+            "period": period,
+            "write": level["v(we)"],
+            "fast": level["v(speed)"],
+            "skew": level["v(xharness.skew_ramp)"],
+            "address": sum(at(time, wave[f"v(a{bit})"], middle) > half and 1 << bit for bit in range(ADDRESS_BITS)),
+            "data": sum(at(time, wave[f"v(d{bit})"], middle) > half and 1 << bit for bit in range(BITS)),
+        })
+    return found
+
+
+def access(wave, vdd, cycle):
+    """Address edge at the pins to the last output edge, or None where a bit holds."""
+    time, half = wave["time"], vdd / 2
+    edges = [first(crossings(time, wave[f"v(a{bit})"], half), cycle["start"] - ADDRESS_WINDOW, cycle["end"])
+             for bit in range(ADDRESS_BITS)]
+    if None in edges:
+        return None
+    launch = min(edges)
+    outputs = []
+    for bit in range(BITS):
+        moved = crossings(time, wave[f"v(q{bit})"], half)
+        moved = moved[(moved > launch) & (moved < cycle["next"])]
+        if not moved.size:
+            return None
+        outputs.append(moved[-1])
+    return launch, max(outputs)
+
+
+def split(wave, vdd, cycle, word):
+    """Least bitline differential over the columns at sae, signed by the data."""
+    time = wave["time"]
+    if at(time, wave["v(xmacro.sae)"], cycle["start"]) > vdd / 2:
+        raise MeasureError(f"sense enable is high as the read at {cycle['start'] * 1e9:.2f} ns starts")
+    sense = first(crossings(time, wave["v(xmacro.sae)"], vdd / 2, 1), cycle["start"], cycle["next"])
+    if sense is None:
+        raise MeasureError(f"no sense enable in the read at {cycle['start'] * 1e9:.2f} ns")
+    least = None
+    for bit in range(BITS):
+        differential = at(time, wave[f"v(xmacro.bl{bit})"], sense) - at(time, wave[f"v(xmacro.blb{bit})"], sense)
+        signed = differential if word >> bit & 1 else -differential
+        least = signed if least is None else min(least, signed)
+    return sense, least
+
+
+def wordline(wave, vdd, cycle, row):
+    return first(crossings(wave["time"], wave[f"v(xmacro.wl{row})"], vdd / 2, 1), cycle["start"], cycle["next"])
+
+
+def energy(wave, vdd, cycle):
+    """Charge drawn from the macro's own supply over one period, times vdd."""
+    time, current = wave["time"], wave["i(vmacro)"]
+    grid = np.linspace(cycle["start"], cycle["start"] + cycle["period"], 2001)
+    return -vdd * float(np.trapezoid(np.interp(grid, time, current), grid))
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+def measure(wave, vdd):
+    memory, results = {}, {True: [], False: []}
+    for cycle in cycles(wave, vdd):
+        if cycle["write"]:
+            memory[cycle["address"]] = cycle["data"]
+            continue
+        if cycle["skew"]:
+            continue
+        if cycle["address"] not in memory:
+            raise MeasureError(f"the read at {cycle['start'] * 1e9:.2f} ns is of an address never written")
+        sense, least = split(wave, vdd, cycle, memory[cycle["address"]])
+        edges = access(wave, vdd, cycle)
+        row = wordline(wave, vdd, cycle, cycle["address"])
+        if row is None:
+            raise MeasureError(f"wordline {cycle['address']} never opens in the read at {cycle['start'] * 1e9:.2f} ns")
+        results[cycle["fast"]].append({"split": least, "edges": edges, "sense": sense, "row": row,
+                                       "energy": energy(wave, vdd, cycle)})
+    figures = {}
+    for fast, mode in ((True, "fast"), (False, "robust")):
+        reads = results[fast]
+        timed = [read for read in reads if read["edges"]]
+        if not timed:
+            raise MeasureError(f"no {mode} read changes every address and output bit")
+        figures[f"split_{mode}_mv"] = 1e3 * min(read["split"] for read in reads)
+        figures[f"access_{mode}_ns"] = 1e9 * max(read["edges"][1] - read["edges"][0] for read in timed)
+        figures[f"wordline_{mode}_ns"] = 1e9 * max(read["row"] - read["edges"][0] for read in timed)
+        figures[f"sae_after_wordline_{mode}_ns"] = 1e9 * min(read["sense"] - read["row"] for read in reads)
+        figures[f"reads_{mode}"] = len(reads)
+    figures["split_ratio"] = figures["split_robust_mv"] / figures["split_fast_mv"]
+    figures["energy_fast_pj"] = 1e12 * float(np.mean([read["energy"] for read in results[True]]))
+    return figures
+
+
+def main(argv):
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    path = argv[1] if len(argv) > 1 else os.path.join(folder, DATA)
+    try:
+        vdd = float(argv[2] if len(argv) > 2 else os.environ["SIGNOFF_VDD"])
+        figures = measure(load(path), vdd)
+    except (MeasureError, KeyError, ValueError) as error:
+        print(f"read: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,111 @@
+# ==============================================================================
+# test_cosim.py    driver and checker against a behavioural RAM
+# ==============================================================================
+
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SOURCES = [
+    ROOT / "tests/cases/cosim_rtl_bench.sv",
+    ROOT / "tests/cases/cosim_ram_model.sv",
+    ROOT / "cosim/sram_test_driver.sv",
+    ROOT / "rtl/sram_sequencer.sv",
+]
+RESULT_NAMES = ("bit_errors", "bits_checked", "skew_bit_errors",
+                "skew_bits_checked", "program_done")
+
+
+def run_bench(tmp_path, **parameters):
+    image = tmp_path / "bench.vvp"
+    overrides = [f"-Pcosim_rtl_bench.{name}={value}"
+                 for name, value in parameters.items()]
+    subprocess.run(["iverilog", "-g2012", "-s", "cosim_rtl_bench", *overrides,
+                    "-o", str(image), *map(str, SOURCES)],
+                   check=True, capture_output=True, text=True)
+    log = subprocess.run(["vvp", "-n", str(image)], check=True,
+                         capture_output=True, text=True).stdout
+    lines = result_lines(log)
+    return lines, {name: int(value) for name, value in
+                   (re.fullmatch(r"(\w+) = (\d+)", line).groups()
+                    for line in lines)}
+
+
+def result_lines(log):
+    return [line for line in log.splitlines()
+            if line.split(" = ")[0] in RESULT_NAMES]
+
+
+# Clean array
+@pytest.mark.parametrize("program, bits", [(0, 1536), (1, 1024), (2, 128)])
+def test_clean_array_reads_back(tmp_path, program, bits):
+    lines, results = run_bench(tmp_path, PROGRAM=program)
+    skew = ["skew_bit_errors = 0", "skew_bits_checked = 32"] if program == 2 else []
+    assert lines == ["bit_errors = 0", f"bits_checked = {bits}", *skew,
+                     "program_done = 1"]
+
+
+# Planted stuck cells
+# Counts by hand: word 5 holds AAAA (checkerboard), 5555 (inverse) and 0020
+# (walking one), and each word is read twice. Word 0 of the read program
+# holds 5AA5 and is read four times.
+@pytest.mark.parametrize("program, address, bit, value, errors", [
+    (0, 5, 3, 0, 2),
+    (0, 5, 3, 1, 4),
+    (0, 5, 5, 0, 4),
+    (1, 5, 3, 0, 2),
+    (1, 5, 5, 1, 2),
+    (2, 0, 0, 0, 4),
+    (2, 0, 1, 0, 0),
+])
+def test_stuck_cell_count(tmp_path, program, address, bit, value, errors):
+    _, results = run_bench(tmp_path, PROGRAM=program, STUCK_ADDRESS=address,
+                           STUCK_BIT=bit, STUCK_VALUE=value)
+    assert results["bit_errors"] == errors
+
+
+# Missing data
+def test_floating_dout_is_all_errors(tmp_path):
+    _, results = run_bench(tmp_path, PROGRAM=0, DRIVE_DOUT=0)
+    assert results["bits_checked"] == 1536
+    assert results["bit_errors"] == 1536
+
+
+@pytest.mark.parametrize("program, bits", [(0, 1536), (2, 128)])
+def test_echoed_din_is_all_errors(tmp_path, program, bits):
+    _, results = run_bench(tmp_path, PROGRAM=program, ECHO_DIN=1)
+    assert results["bits_checked"] == bits
+    assert results["bit_errors"] == bits
+
+
+# An unused select runs nothing and must leave the figures missing.
+def test_unused_program_prints_nothing(tmp_path):
+    lines, _ = run_bench(tmp_path, PROGRAM=3)
+    assert lines == []
+
+
+# Two-state simulation, as inside d_cosim
+def test_verilator_counts_stuck_cell(tmp_path):
+    subprocess.run(["verilator", "--binary", "--timing",
+                    "--top-module", "cosim_rtl_bench", "--Mdir", str(tmp_path),
+                    "-GPROGRAM=0", "-GSTUCK_ADDRESS=5", "-GSTUCK_BIT=5",
+                    *map(str, SOURCES)],
+                   check=True, capture_output=True, text=True)
+    log = subprocess.run([str(tmp_path / "Vcosim_rtl_bench")], check=True,
+                         capture_output=True, text=True).stdout
+    assert result_lines(log) == ["bit_errors = 4", "bits_checked = 1536",
+                     "program_done = 1"]
+
+
+# Skewed-address section of the read program
+# Word 2 holds 3C3C and is read once under skew, so a stuck bit 2 at 0 is one
+# skew error and no ordinary error.
+def test_skew_section_counts_apart(tmp_path):
+    _, results = run_bench(tmp_path, PROGRAM=2, STUCK_ADDRESS=2, STUCK_BIT=2,
+                           STUCK_VALUE=0)
+    assert results["bit_errors"] == 0
+    assert results["skew_bit_errors"] == 1
+    assert results["skew_bits_checked"] == 32

@@ -1,0 +1,164 @@
+# ==============================================================================
+# test_read_measure.py    read bench measurement on known waveforms
+# ==============================================================================
+
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import read
+
+VDD = 1.8
+ROOT = Path(__file__).resolve().parents[1]
+STEP = 10e-12
+RAMP = 100e-12
+PERIOD = 10e-9
+FIRST = 5e-9
+WORDS = {0: 0x5AA5, 15: 0xA55A}
+
+# write 0, write 15, fast reads 0 and 15, robust reads 0 and 15
+PROGRAM = [(True, True, 0), (True, True, 15), (False, True, 0), (False, True, 15),
+           (False, False, 0), (False, False, 15)]
+
+
+# ------------------------------------------------------------------------------
+# Known waveforms
+# ------------------------------------------------------------------------------
+class Trace:
+    """A piecewise-linear signal built from its level changes."""
+
+    def __init__(self, level=0.0):
+        self.points = [(0.0, level)]
+
+    def move(self, at_time, level, ramp=RAMP):
+        """A linear edge to level, centred on at_time."""
+        self.points += [(at_time - ramp / 2, self.points[-1][1]), (at_time + ramp / 2, level)]
+
+    def on(self, grid):
+        times, levels = zip(*self.points)
+        return np.interp(grid, times, levels)
+
+
+def run(sense=(1.0e-9, 1.5e-9), output=(1.7e-9, 2.4e-9), slopes=None, swap_column=None, sense_edge=1):
+    """Waveforms of PROGRAM. slopes maps (cycle, column) to the falling side's slope in V/s."""
+    slopes = slopes or {}
+    grid = np.arange(0, FIRST + PERIOD * len(PROGRAM) + 2e-9, STEP)
+    traces = {name: Trace() for name in ["v(wl_en)", "v(we)", "v(speed)", "v(xharness.skew_ramp)"]}
+    traces["v(xmacro.sae)"] = Trace(VDD if sense_edge < 0 else 0)
+    for pin in ("a", "d", "q", "xmacro.wl"):
+        traces.update({f"v({pin}{bit})": Trace() for bit in range(16)})
+    for pin in ("xmacro.bl", "xmacro.blb"):
+        traces.update({f"v({pin}{bit})": Trace(VDD) for bit in range(16)})
+    current = np.zeros_like(grid)
+    for number, (write, fast, address) in enumerate(PROGRAM):
+        start = FIRST + number * PERIOD
+        traces["v(wl_en)"].move(start, VDD)
+        traces["v(wl_en)"].move(start + 5e-9, 0)
+        traces["v(we)"].move(start, VDD * write)
+        traces["v(speed)"].move(start, VDD * fast)
+        data = WORDS[address] if write else ~WORDS[address] & 0xFFFF
+        for bit in range(4):
+            traces[f"v(a{bit})"].move(start + 0.2e-9, VDD * (address >> bit & 1))
+        for bit in range(16):
+            traces[f"v(d{bit})"].move(start + 0.2e-9, VDD * (data >> bit & 1))
+        current -= 1e-3 * ((grid >= start) & (grid < start + 1e-9))
+        if write:
+            continue
+        mode = 0 if fast else 1
+        word = WORDS[address]
+        traces["v(xmacro.sae)"].move(start + sense[mode], VDD if sense_edge > 0 else 0)
+        traces["v(xmacro.sae)"].move(start + 5.5e-9, 0 if sense_edge > 0 else VDD)
+        traces[f"v(xmacro.wl{address})"].move(start + 0.6e-9, VDD)
+        traces[f"v(xmacro.wl{address})"].move(start + 2e-9, 0)
+        for bit in range(16):
+            slope = slopes.get((number, bit), 0.2e9)
+            low = "blb" if word >> bit & 1 else "bl"
+            if swap_column == bit:
+                low = "bl" if low == "blb" else "blb"
+            trace = traces[f"v(xmacro.{low}{bit})"]
+            trace.move(start + 2.75e-9, VDD - slope * 4.5e-9, ramp=4.5e-9)
+            trace.move(start + 5.5e-9, VDD, ramp=STEP)
+            traces[f"v(q{bit})"].move(start + output[mode], VDD * (word >> bit & 1))
+    wave = {name: trace.on(grid) for name, trace in traces.items()}
+    wave["i(vmacro)"] = current
+    wave["time"] = grid
+    return wave
+
+
+def write(path, wave):
+    names = ["time"] + [name for name in wave if name != "time"]
+    np.savetxt(path, np.column_stack([wave[name] for name in names]), header=" ".join(names), comments=" ")
+
+
+# ------------------------------------------------------------------------------
+# Known answers
+# ------------------------------------------------------------------------------
+def test_known_answers():
+    figures = read.measure(run(), VDD)
+    assert figures["access_fast_ns"] == pytest.approx(1.5, abs=2e-3)
+    assert figures["access_robust_ns"] == pytest.approx(2.2, abs=2e-3)
+    assert figures["split_fast_mv"] == pytest.approx(100, abs=0.5)
+    assert figures["split_robust_mv"] == pytest.approx(200, abs=0.5)
+    assert figures["split_ratio"] == pytest.approx(2, abs=0.01)
+    assert figures["energy_fast_pj"] == pytest.approx(1.8, rel=0.01)
+    assert figures["wordline_fast_ns"] == pytest.approx(0.4, abs=2e-3)
+    assert figures["sae_after_wordline_fast_ns"] == pytest.approx(0.4, abs=2e-3)
+    assert figures["reads_fast"] == 2 and figures["reads_robust"] == 2
+
+
+@pytest.mark.parametrize("slopes", [{(2, 3): 0.1e9, (3, 7): 0.12e9}, {(2, 3): 0.12e9, (3, 7): 0.1e9}])
+def test_least_split_in_either_order(slopes):
+    assert read.measure(run(slopes=slopes), VDD)["split_fast_mv"] == pytest.approx(50, abs=0.5)
+
+
+def test_split_against_the_data_is_negative():
+    assert read.measure(run(swap_column=5), VDD)["split_fast_mv"] == pytest.approx(-100, abs=0.5)
+
+
+def test_slowest_read_is_taken():
+    figures = read.measure(run(output=(1.7e-9, 3.4e-9)), VDD)
+    assert figures["access_robust_ns"] == pytest.approx(3.2, abs=2e-3)
+    assert figures["access_fast_ns"] == pytest.approx(1.5, abs=2e-3)
+
+
+def test_falling_sense_enable_fails():
+    with pytest.raises(read.MeasureError, match="sense enable"):
+        read.measure(run(sense_edge=-1), VDD)
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+def command(path):
+    return subprocess.run([sys.executable, "-m", "measure.read", str(path), str(VDD)], cwd=ROOT,
+                          capture_output=True, text=True)
+
+
+def test_command_prints_figures(tmp_path):
+    write(tmp_path / "read.data", run())
+    done = command(tmp_path / "read.data")
+    assert done.returncode == 0
+    assert "access_fast_ns = 1.5" in done.stdout
+
+
+def test_missing_file_fails(tmp_path):
+    done = command(tmp_path / "absent.data")
+    assert done.returncode != 0 and "=" not in done.stdout
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "read.data"
+    path.write_text(" time v(wl_en)\n0 zero\n1e-9 oops\n")
+    done = command(path)
+    assert done.returncode != 0 and "=" not in done.stdout
+
+
+def test_missing_vector_fails(tmp_path):
+    wave = run()
+    del wave["v(xmacro.sae)"]
+    write(tmp_path / "read.data", wave)
+    done = command(tmp_path / "read.data")
+    assert done.returncode != 0 and "=" not in done.stdout

@@ -29,3 +29,14 @@ test:
 
 clean:
 	rm -rf build/cosim
+
+# ------------------------------------------------------------------------------
+# Sequencer bench and flow
+# ------------------------------------------------------------------------------
+.PHONY: sequencer-bench sequencer-flow
+
+sequencer-bench:
+	python3 tb/run_sequencer.py --build build/sequencer
+
+sequencer-flow:
+	python3 flow/run_flow.py --work build/flow --cores 4

@@ -1,0 +1,114 @@
+=============
+Design review
+=============
+
+The plan of the macro was reviewed against the specification before design
+work began, and a second reading of the plan added four cases. The table
+below keeps each failing case, its severity, the fix that the design carries
+and the test or run that covers it. "Not yet" names the release that will
+cover a case.
+
+1. Findings
+===========
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-1
+     - A split set by a fixed tap-to-``sae`` delay saturates, so robust mode
+       cannot double it.
+     - serious
+     - ``rwl`` skips the decoder and leads the row, so the split follows the
+       replica. Segment B starts from a row-driver copy on segment A's trip.
+     - ``read`` bench prints both splits and their ratio at every corner.
+   * - DR-2
+     - Stage delays below the kit's at the slow corners put access over 4 ns.
+     - serious
+     - Budget in kit fanout-of-4 delays at ss_cold and fs_hot.
+     - ``read`` bench at every corner prints access and the address-to-row and
+       row-to-``sae`` times (``wordline_*_ns``, ``sae_after_wordline_*_ns``).
+   * - DR-3
+     - Access counted the XSPICE bridge defaults.
+     - serious
+     - Access runs from the first address edge at the macro pins to the last
+       output edge. Every bridge has explicit delays, edges and ``out_high``.
+     - ``tests/test_read_measure.py`` (known answers).
+   * - DR-4
+     - A late address opens the previous row in a write.
+     - serious
+     - ``pre_n`` and ``wl_en`` come from flip-flops, the predecoders are gated
+       by ``wl_gate``, which follows the address by several stages.
+     - ``read`` bench writes rows 2 and 0 with the address 0.35 ns behind
+       ``wl_en`` (row ``skew_errors``), ``flow`` bench prints the routed skew
+       (row ``output_skew``).
+   * - DR-5
+     - Read SNM sized at the milder skewed corner.
+     - serious
+     - Cell sized at sf_hot for 100 mV plus three sigma.
+     - ``snm`` bench, 30 samples at every corner.
+   * - DR-6
+     - The offset budget left nothing for the latch and isolation, and
+       extraction splits fingers.
+     - serious
+     - Fingers of 2 um or more, latch nfets 2/0.5, finger instances in the
+       schematic.
+     - ``offset`` bench, 30 samples on the schematic. The slice is not drawn
+       yet (second release).
+   * - DR-7
+     - The longest runs sit at the run limit.
+     - serious
+     - Long benches set ``minutes``, faults aim at short benches.
+     - Seconds per cycle and CI time recorded in the README.
+   * - DR-8
+     - Reset left sequencer outputs unknown.
+     - minor
+     - Reset clears every output register, ``speed_q`` at 0.
+     - ``sequencer`` bench, Icarus reset test.
+   * - DR-9
+     - Precharge could start while a written row was open.
+     - minor
+     - ``pre_b`` falls only after ``rwl``, ``wr_en`` and a four-stage copy of
+       the row path are low.
+     - ``patterns`` and ``corners`` benches.
+   * - DR-10
+     - The energy budget left out clocked nets.
+     - minor
+     - Every clocked net counted.
+     - ``read`` bench at tt (7.2 pJ, row pending).
+   * - DR-11
+     - Hold leakage remedy aimed at the pull-up.
+     - minor
+     - hvt pull-ups. The ``leakage`` bench shows the off pull-down leaking
+       most in these models.
+     - ``leakage`` bench at ff_hot.
+   * - R2-1
+     - Nothing held the routed sequencer to the skew that ``wl_gate`` relies on.
+     - serious
+     - The skew is stated as 0.35 ns. The flow measures the routed skew.
+     - ``flow`` bench, row ``output_skew`` (max 0.35 ns).
+   * - R2-2
+     - The replica floated after a read, so a long high phase could refire
+       ``sae``.
+     - serious
+     - ``rwl`` stays high until ``wl_en`` falls, and the tap closes only the
+       decoder's gate, so both segments are held low.
+     - Not yet: a long-high-phase case (second release).
+   * - R2-3
+     - No bench measured write margin, and no write ran with mismatch.
+     - serious
+     - ``write_margin`` bench, 30 samples at every corner.
+     - Rows ``write_margin`` and ``write_margin_spread`` (mean over five
+       sigma).
+   * - R2-4
+     - The eight-sigma requirement could be missed while the offset and split
+       rows pass.
+     - serious
+     - ``offset`` prints the thresholds after a stored 0 and a stored 1.
+     - Not yet: offset at every corner and the combined check (second
+       release).

@@ -1,0 +1,98 @@
+=====================
+Design failures
+=====================
+
+Each failure below was met while the first cut of the macro was built. The
+cause and the fix are given for each, and the run that showed it is named.
+
+1. Sense amplifier
+==================
+
+1.1 Read window too short in the offset search
+   A decision read 1.3 ns after ``sae`` had not settled near the threshold, so
+   the search stopped at 2.5 mV with no clean decision (``offset`` bench, tt).
+   Fix: ``dout`` is read 3.3 ns after ``sae``. A mid-rail level is accepted
+   inside the search, and the run still fails at either end of the range.
+
+1.2 Isolation opened on the ``sae`` edge
+   The floating input gates followed their sources through Cgs as the tail
+   fell (1.76 V down to 0.85 V), and the decision took over 1 ns at tt.
+   Opening the isolation two inverter delays after ``sae`` left 0.15 mV of
+   offset per mV of isolation Vth mismatch. Fix: the isolation opens once
+   either buffered latch output is set, through a NOR and an inverter, so the
+   kick lands on the bitlines as common mode.
+
+1.3 NAND output latch loaded the latch nodes by the stored bit
+   A NAND SR latch driven straight from the latch nodes gave more than 17 mV
+   of hysteresis at nominal (tt), and still 2.4 mV with those inputs at the
+   bottom of the stacks. Fix: equal inverter buffers on both latch nodes feed
+   a NOR SR latch. The hysteresis is now 0.5 to 0.7 mV over 30 samples.
+
+1.4 Test comparator expression
+   A braced expression in a B-source is pasted in without parentheses, so
+   ``- {a + b*c}`` was read wrongly in the offset search's test comparator.
+   Fix: explicit parentheses.
+
+2. Bitcell benches
+==================
+
+2.1 Write margin read low with a fast ramp
+   The cell lags the bitline near its trip point. A 200 ns ramp read 8 mV low
+   at fs_hot and an 800 ns ramp 2 mV low, against 1.6 us. Fix: the bitline
+   ramp is 1.6 us.
+
+2.2 Wrong expected value in a noise margin test
+   One test case had a hand-computed lobe of 0.8 V where the answer is 1.0 V.
+   The test failed and the expected value was corrected.
+
+3. Co-simulation
+================
+
+3.1 Library name from vlnggen
+   vlnggen names its library after the first source ending in ``.v`` and,
+   with only ``.sv`` sources, wrote ``.so``. Fix: the Makefile renames it.
+
+3.2 Verilator options taken by ngspice
+   ``--top-module`` was read as an ngspice option. Fix: the Verilator
+   arguments follow ``--``.
+
+3.3 d_cosim delay of 10 ps
+   ngspice printed "XSPICE time is behind vtime" at every output change. Fix:
+   a d_cosim delay of 100 ps.
+
+3.4 Checker fooled by an echoing macro
+   The first checker drove ``din`` with the expected word in reads, so a
+   stand-in that looped ``din`` to ``dout`` read with no error. Fix: reads
+   drive the inverse word, and a test with an echoing RAM fails every bit.
+
+3.5 Two d_cosim instances crashed ngspice
+   A deck with two d_cosim instances (one of them a behavioural RAM stand-in)
+   stopped with "Duplicate value 1 in cm_irreversible()". Fix: different
+   ``irreversible`` values. The product benches use one instance.
+
+4. Sequencer bench
+==================
+
+4.1 Reset unknowns counted once per check
+   An unknown bit was counted at each of three checks, so a planted fault
+   gave 3 in place of 1. Fix: a bit counts once if it is unknown at any check.
+
+4.2 Arrival printed twice by the timer
+   ``report_checks`` prints an arrival both added and subtracted, and the flow
+   parser found two values. Fix: the parser requires exactly that pair.
+
+5. Macro
+========
+
+5.1 Kit model expansion dominates a macro run
+   A first macro deck loaded the kit library by its tt section and spent
+   178 s on subcircuit expansion and 49 s on parsing against 7 s of analysis
+   for 12 ns (about 2,300 kit devices, 2.5 GB). Every macro run therefore
+   carries about four minutes of set-up, which the bench budgets count.
+
+5.2 Read energy above its limit
+   The first cut read at 7.2 pJ per fast cycle at tt (``read`` bench,
+   schematic) against the 6 pJ limit. The wordline stays open for several
+   gate delays after ``sae``, so every bitline swings about 1.2 V, and the
+   sense amplifiers with their outputs take about as much again. The fix is
+   recorded with the row in the pending list.

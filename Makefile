@@ -40,3 +40,12 @@ sequencer-bench:
 
 sequencer-flow:
 	python3 flow/run_flow.py --work build/flow --cores 4
+
+# ------------------------------------------------------------------------------
+# Main job
+# ------------------------------------------------------------------------------
+# A write and read of the macro with the sequencer at tt, printing its figures.
+.PHONY: read
+
+read: $(COSIM_LIBRARY)
+	signoff sim signoff/sram16x16.toml read --corner tt --out build/signoff/read

@@ -32,16 +32,30 @@ XMwinn1    win_s   pre_b    vss     vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 a
 XMwinp0    win_n   wl_en    vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMwinp1    win_n   pre_b    vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
+* window, true polarity
+XMwtn      win     win_n    vss     vss  sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XMwtp      win     win_n    vdd     vdd  sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+
 * rwl driver, a copy of the row driver
-XMrwln     rwl     win_n    vss     vss  sky130_fd_pr__nfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
-XMrwlp     rwl     win_n    vdd     vdd  sky130_fd_pr__pfet_01v8 w=4.0  l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58
+* Two stages from win, like wl_gate, so that rwl leads the row by the four
+* stages of the decoder.
+XMrw0n     rwl_n   win      vss     vss  sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XMrw0p     rwl_n   win      vdd     vdd  sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+XMrwln     rwl     rwl_n    vss     vss  sky130_fd_pr__nfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+XMrwlp     rwl     rwl_n    vdd     vdd  sky130_fd_pr__pfet_01v8 w=4.0  l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58
 
 * wl_gate, closed by the selected tap in a read
-* drives eight predecoder NAND3 inputs and the row copy, about 30 fF
-XMwlgn0    wl_gate win_n    vss     vss  sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-XMwlgn1    wl_gate fire     vss     vss  sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-XMwlgp0    wl_gate win_n    wlg_s   vdd  sky130_fd_pr__pfet_01v8 w=3.0  l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58
-XMwlgp1    wlg_s   fire     vdd     vdd  sky130_fd_pr__pfet_01v8 w=3.0  l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58
+* OAI21: low while the window is open and either no tap is selected yet
+* (sel_n high) or the cycle writes
+XMwgn0     wgb     sel_n    wg_m    vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMwgn1     wgb     we       wg_m    vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMwgn2     wg_m    win      vss     vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMwgp0     wgb     win      vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XMwgp1     wgb     sel_n    wg_s    vdd  sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+XMwgp2     wg_s    we       vdd     vdd  sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+* eight predecoder and 16 row gate inputs with the span wire, about 95 fF
+XMwgdn     wl_gate wgb      vss     vss  sky130_fd_pr__nfet_01v8 w=3.0  l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58
+XMwgdp     wl_gate wgb      vdd     vdd  sky130_fd_pr__pfet_01v8 w=6.0  l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58
 
 * row copy for the falling edge, four stages like the decoder
 XMtrk0n    trk1    wl_gate  vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -33,14 +33,20 @@ XMp3 p    pb   vdd vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  p
 * ------------------------------------------------------------------------------
 * Row gate and wordline driver
 * ------------------------------------------------------------------------------
-.subckt decoder_row p q wl vdd vss
-XMn0 wb p  n1  vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-XMn1 n1 q  vss vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-XMp0 wb p  vdd vdd sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-XMp1 wb q  vdd vdd sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+* wl_gate reaches every row gate as well as the predecoders. The row opens
+* when its predecoded lines arrive, and closes two stages after wl_gate falls,
+* which cuts the bitline swing after sae.
+.subckt decoder_row p q gate wl vdd vss
+* three in series; wl_gate nearest the output, since it closes the row
+XMn0 wb gate n1  vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMn1 n1 p    n2  vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMn2 n2 q    vss vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMp0 wb gate vdd vdd sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XMp1 wb p    vdd vdd sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XMp2 wb q    vdd vdd sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
 * 32 access gates and 7 fF of wire, about 60 fF, in one stage of fanout 6
-XMn2 wl wb vss vss sky130_fd_pr__nfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
-XMp2 wl wb vdd vdd sky130_fd_pr__pfet_01v8 w=4.0  l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58
+XMn3 wl wb   vss vss sky130_fd_pr__nfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+XMp3 wl wb   vdd vdd sky130_fd_pr__pfet_01v8 w=4.0  l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58
 .ends decoder_row
 
 * ------------------------------------------------------------------------------
@@ -68,21 +74,21 @@ Xh2 a2b a3t wl_gate h2 vdd vss decoder_predecode
 Xh3 a2t a3t wl_gate h3 vdd vss decoder_predecode
 
 * rows
-Xr0  l0 h0 wl0  vdd vss decoder_row
-Xr1  l1 h0 wl1  vdd vss decoder_row
-Xr2  l2 h0 wl2  vdd vss decoder_row
-Xr3  l3 h0 wl3  vdd vss decoder_row
-Xr4  l0 h1 wl4  vdd vss decoder_row
-Xr5  l1 h1 wl5  vdd vss decoder_row
-Xr6  l2 h1 wl6  vdd vss decoder_row
-Xr7  l3 h1 wl7  vdd vss decoder_row
-Xr8  l0 h2 wl8  vdd vss decoder_row
-Xr9  l1 h2 wl9  vdd vss decoder_row
-Xr10 l2 h2 wl10 vdd vss decoder_row
-Xr11 l3 h2 wl11 vdd vss decoder_row
-Xr12 l0 h3 wl12 vdd vss decoder_row
-Xr13 l1 h3 wl13 vdd vss decoder_row
-Xr14 l2 h3 wl14 vdd vss decoder_row
-Xr15 l3 h3 wl15 vdd vss decoder_row
+Xr0  l0 h0 wl_gate wl0  vdd vss decoder_row
+Xr1  l1 h0 wl_gate wl1  vdd vss decoder_row
+Xr2  l2 h0 wl_gate wl2  vdd vss decoder_row
+Xr3  l3 h0 wl_gate wl3  vdd vss decoder_row
+Xr4  l0 h1 wl_gate wl4  vdd vss decoder_row
+Xr5  l1 h1 wl_gate wl5  vdd vss decoder_row
+Xr6  l2 h1 wl_gate wl6  vdd vss decoder_row
+Xr7  l3 h1 wl_gate wl7  vdd vss decoder_row
+Xr8  l0 h2 wl_gate wl8  vdd vss decoder_row
+Xr9  l1 h2 wl_gate wl9  vdd vss decoder_row
+Xr10 l2 h2 wl_gate wl10 vdd vss decoder_row
+Xr11 l3 h2 wl_gate wl11 vdd vss decoder_row
+Xr12 l0 h3 wl_gate wl12 vdd vss decoder_row
+Xr13 l1 h3 wl_gate wl13 vdd vss decoder_row
+Xr14 l2 h3 wl_gate wl14 vdd vss decoder_row
+Xr15 l3 h3 wl_gate wl15 vdd vss decoder_row
 
 .ends decoder

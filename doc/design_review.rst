@@ -112,3 +112,41 @@ cover a case.
      - ``offset`` prints the thresholds after a stored 0 and a stored 1.
      - Not yet: offset at every corner and the combined check (second
        release).
+
+2. Changes to the plan
+======================
+
+The first cut departs from the plan in the points below. Each was made to fix
+a failure met in simulation (see the failure notes). None has had a review of
+its own yet, and each is listed here for the next one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 45 35
+
+   * - Block
+     - Change
+     - Reason
+   * - ``sense_amp``
+     - The isolation opens once the latch has decided, not on the ``sae``
+       edge. The output latch is a NOR SR latch behind equal buffers, not a
+       NAND latch on the latch nodes.
+     - Slow decision and isolation offset; hysteresis from the stored bit.
+   * - ``decoder``
+     - ``wl_gate`` also gates every row gate (NAND3), so a row closes two
+       stages after ``wl_gate`` falls.
+     - Shorter wordline window after ``sae``.
+   * - ``replica``
+     - Ports ``rwl pre_b tap_a tap_b rbl_a rbl_b rwl_b vdd vss``: the segment
+       bitlines and segment B's wordline are ports for their wire loads. The
+       taps are the detector outputs.
+     - Wire loads stay outside the blocks.
+   * - ``control``
+     - ``pre_b`` also waits for a four-stage copy of the row path, and
+       ``wl_gate`` is an OAI21 and a driver, closed by the tap select.
+     - DR-9, and a strong ``wl_gate`` for 24 gate inputs.
+   * - ``sram_sequencer``
+     - ``pre_n`` and ``wl_en`` are each the XOR of a rising-edge and a
+       falling-edge flip-flop.
+     - Set on the rising edge and cleared on the falling edge with no gated
+       clock. The routed ``wl_en`` trails the address (``output_skew``).

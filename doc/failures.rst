@@ -91,8 +91,25 @@ cause and the fix are given for each, and the run that showed it is named.
    carries about four minutes of set-up, which the bench budgets count.
 
 5.2 Read energy above its limit
-   The first cut read at 7.2 pJ per fast cycle at tt (``read`` bench,
-   schematic) against the 6 pJ limit. The wordline stays open for several
-   gate delays after ``sae``, so every bitline swings about 1.2 V, and the
-   sense amplifiers with their outputs take about as much again. The fix is
-   recorded with the row in the pending list.
+   The ``read`` bench at tt (schematic) reads at more than the 6 pJ limit per
+   fast cycle. A run with every block on its own supply (first cut, tt) gave
+   4.3 pJ to the 16 sense amplifiers, 1.25 pJ to control, 0.9 pJ to bitline
+   precharge, 0.37 pJ to the decoder and 0.36 pJ to the replica. Four attempts
+   were recorded, all on the schematic at tt:
+
+   a. First cut: 7.21 pJ.
+   b. ``wl_gate`` at every row gate, so that the row closes two stages after
+      it, and smaller precharge devices: 7.28 pJ. The window shrank from about
+      450 to 330 ps, and the heavier ``wl_gate`` took the saving back.
+   c. Smaller NOR latch and output stage in the sense amplifier (358 fJ
+      against 370 fJ per decision in its own bench): 7.12 pJ. Nine further
+      sense amplifier variants saved up to 23% of its energy but raised the
+      offset estimate to between 5.4 and 7.6 mV, or its ss_cold decision past
+      0.7 ns, or its hysteresis to several mV.
+   d. Access devices 0.42/0.5 in the cells and the replica: 7.18 pJ, because
+      the replica then times a longer window.
+
+   Cause: the energy of a StrongARM decision follows the gate area of its
+   input and cross-coupled pairs, which the 6 mV offset row sets, and the
+   sense amplifiers alone take about two thirds of the limit. The row stays
+   open with its best figure (7.12 pJ).

@@ -98,7 +98,10 @@ cover a case.
      - serious
      - ``rwl`` stays high until ``wl_en`` falls, and the tap closes only the
        decoder's gate, so both segments are held low.
-     - Not yet: a long-high-phase case (second release).
+     - ``hold`` bench at ff_hot, a fast and a robust read each followed by a
+       20 us high phase (row ``hold_refires``). With the tap closing ``rwl``
+       as well (planted fault ``control_rwl_closed_by_tap``) the same run
+       counted 54 extra ``sae`` pulses.
    * - R2-3
      - No bench measured write margin, and no write ran with mismatch.
      - serious

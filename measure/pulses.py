@@ -1,0 +1,75 @@
+# ==============================================================================
+# pulses.py    sense enable pulses in each wordline window
+# ==============================================================================
+
+import os
+import sys
+
+import numpy as np
+
+DATA = "hold.data"
+
+
+class MeasureError(Exception):
+    pass
+
+
+def load(path):
+    try:
+        with open(path) as handle:
+            names = handle.readline().lower().split()
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{path}: {error}") from error
+    if names != ["time", "v(wl_en)", "v(sae)"] or data.shape[1] != 3 or data.shape[0] < 10:
+        raise MeasureError(f"{path}: expected the columns time, v(wl_en) and v(sae)")
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasureError(f"{path}: values that are not finite, or time that does not rise")
+    return data[:, 0], data[:, 1], data[:, 2]
+
+
+def rising(time, values, level):
+    above = values > level
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    return time[index]
+
+
+def falling(time, values, level):
+    above = values > level
+    index = np.nonzero(above[:-1] & ~above[1:])[0]
+    return time[index]
+
+
+def refires(time, window, sense, vdd):
+    """Sense enable rising edges beyond the first in each wordline window."""
+    opens = rising(time, window, vdd / 2)
+    closes = falling(time, window, vdd / 2)
+    edges = rising(time, sense, vdd / 2)
+    if not opens.size:
+        raise MeasureError("no wordline window in the run")
+    extra = 0
+    for start in opens:
+        later = closes[closes > start]
+        end = later[0] if later.size else time[-1]
+        count = int(np.count_nonzero((edges > start) & (edges <= end)))
+        if count == 0:
+            raise MeasureError(f"no sense enable in the window at {start * 1e9:.1f} ns")
+        extra += count - 1
+    return extra, opens.size
+
+
+def main(argv):
+    path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), DATA)
+    try:
+        vdd = float(argv[2] if len(argv) > 2 else os.environ["SIGNOFF_VDD"])
+        extra, windows = refires(*load(path), vdd)
+    except (MeasureError, KeyError, ValueError) as error:
+        print(f"pulses: {error}", file=sys.stderr)
+        return 1
+    print(f"sae_refires = {extra}")
+    print(f"hold_windows = {windows}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -32,9 +32,25 @@ XMwinn1    win_s   pre_b    vss     vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 a
 XMwinp0    win_n   wl_en    vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMwinp1    win_n   pre_b    vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* window, true polarity
-XMwtn      win     win_n    vss     vss  sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-XMwtp      win     win_n    vdd     vdd  sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+* address settle delay, rising edge only
+* Four long-channel inverters hold the window back until the latched address
+* has passed the predecoders, with the 0.35 ns output skew of the sequencer,
+* also at ff_hot where the gate delays alone are too short. The window still
+* closes one stage after win_n.
+XMdl0n     dly1    win_n    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMdl0p     dly1    win_n    vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.5  ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMdl1n     dly2    dly1     vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMdl1p     dly2    dly1     vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.5  ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMdl2n     dly3    dly2     vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMdl2p     dly3    dly2     vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.5  ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMdl3n     win_dn  dly3     vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMdl3p     win_dn  dly3     vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.5  ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* window, true polarity, NOR of the window and its delayed copy
+XMwtn0     win     win_n    vss     vss  sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XMwtn1     win     win_dn   vss     vss  sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XMwtp0     win     win_n    wt_s    vdd  sky130_fd_pr__pfet_01v8 w=3.0  l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58
+XMwtp1     wt_s    win_dn   vdd     vdd  sky130_fd_pr__pfet_01v8 w=3.0  l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58
 
 * rwl driver, a copy of the row driver
 * Two stages from win, like wl_gate, so that rwl leads the row by the four

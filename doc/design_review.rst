@@ -42,8 +42,9 @@ cover a case.
    * - DR-4
      - A late address opens the previous row in a write.
      - serious
-     - ``pre_n`` and ``wl_en`` come from flip-flops, the predecoders are gated
-       by ``wl_gate``, which follows the address by several stages.
+     - ``pre_n`` and ``wl_en`` come from flip-flops, the predecoders and row
+       gates are gated by ``wl_gate``, whose rising edge passes a delay of
+       four long-channel inverters behind the address.
      - ``read`` bench writes rows 2 and 0 with the address 0.35 ns behind
        ``wl_en`` (row ``skew_errors``), ``flow`` bench prints the routed skew
        (row ``output_skew``).

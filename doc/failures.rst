@@ -113,3 +113,14 @@ cause and the fix are given for each, and the run that showed it is named.
    input and cross-coupled pairs, which the 6 mV offset row sets, and the
    sense amplifiers alone take about two thirds of the limit. The row stays
    open with its best figure (7.12 pJ).
+
+5.3 Previous row written at ff_hot with a late address
+   With the address pins 0.35 ns behind ``wl_en``, the ``read`` bench at
+   ff_hot (schematic) read back one word with all 16 bits wrong
+   (``skew_bit_errors = 16``), while tt, ss_cold, sf_hot and fs_hot read it
+   correctly. The window reached the predecoders and row gates four gate
+   delays after ``wl_en``, about 0.2 ns at ff_hot, so the previous row opened
+   with the new data. Fix: the window's rising edge passes four
+   long-channel inverters (0.42/0.5 and 0.84/0.5) and a NOR, and its falling
+   edge does not. The same run then gave no error, and fast access at ff_hot
+   went from 1.03 to 1.59 ns.

@@ -112,7 +112,8 @@ cause and the fix are given for each, and the run that showed it is named.
    Cause: the energy of a StrongARM decision follows the gate area of its
    input and cross-coupled pairs, which the 6 mV offset row sets, and the
    sense amplifiers alone take about two thirds of the limit. The row stays
-   open with its best figure (7.12 pJ).
+   open with its best figure (7.12 pJ). The address settle delay of 5.3 then
+   raised the figure to 7.21 pJ.
 
 5.3 Previous row written at ff_hot with a late address
    With the address pins 0.35 ns behind ``wl_en``, the ``read`` bench at

@@ -27,23 +27,51 @@ The blocks are one subcircuit a file under `cells/`. The top level
 
 ## 2. Results
 
-The table below gives each row of the specification with the run that made
-it. Every figure is from the schematic: no layout is drawn yet, so the rows
-that name an extracted slice are met on the schematic only and stay in
-`signoff/pending`. The worst corner is named for rows run at every corner.
+The figures below come from one `signoff run signoff/sram16x16.toml` of this
+tree in a fresh clone (commit `f1122a1`, before the write margin rows were
+extended to every corner, which a `signoff sim` of that bench then ran).
+Every figure is from the schematic, with estimated wire loads. No layout is
+drawn yet, so the rows that name an extracted slice are met on the schematic
+only and stay in `signoff/pending`. The worst corner or sample is given.
 
-| Row | Limit | Figure | Run | Source |
+| Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| Sense amplifier offset sigma | ≤ 6 mV | see 2.1 | `offset`, tt, 30 samples | schematic |
-| Bitline split, fast | ≥ 50 mV | see 2.1 | `read`, every corner | schematic |
-| Bitline split, robust | ≥ 100 mV | see 2.1 | `read`, every corner | schematic |
-| Read access, fast | ≤ 4 ns | see 2.1 | `read`, every corner | schematic |
-| Read access, robust | ≤ 7 ns | see 2.1 | `read`, every corner | schematic |
-| Read SNM | ≥ 100 mV | see 2.1 | `snm`, every corner, 30 samples | schematic |
-| Read energy, fast, tt | ≤ 6 pJ | see 2.1 | `read`, tt | schematic |
-| Hold leakage, ff_hot (stretch) | ≤ 2 uA | see 2.1 | `leakage`, ff_hot | schematic |
-| Patterns, both modes, tt | 0 errors | see 2.1 | `patterns`, tt | schematic |
-| Checkerboard and inverse, every corner | 0 errors | see 2.1 | `corners`, every corner | schematic |
+| Sense amplifier offset sigma | ≤ 6 mV | 5.94 mV | tt, 30 samples | met, schematic |
+| Bitline split at sae, fast | ≥ 50 mV | 341 mV | fs_hot | met, schematic |
+| Bitline split at sae, robust | ≥ 100 mV | 778 mV | fs_hot | met, schematic |
+| Read access, fast | ≤ 4 ns | 2.91 ns | ss_cold | met, schematic |
+| Read access, robust | ≤ 7 ns | 3.20 ns | ss_cold | met, schematic |
+| Read SNM | ≥ 100 mV | 326 mV | sf_hot, sample 18 | met, schematic |
+| Read energy, fast | ≤ 6 pJ | 7.21 pJ | tt | missed, schematic |
+| Hold leakage (stretch) | ≤ 2 uA | 0.037 uA | ff_hot | met, schematic |
+| Model split error | ≤ 10 % | | | model not built |
+| Model read failure, fast (stretch) | ≤ 1e-9 | | | model not built |
+| Patterns, both modes | 0 of 1536 bits wrong | 0 | tt | met, schematic |
+| Checkerboard and inverse, both modes | 0 of 1024 bits wrong | 0 | every corner | met, schematic |
+| Sequencer bench | 0 failures, ≥ 200 checks | 0 of 60602 | RTL | met |
+| Sequencer reset test | 0 unknown outputs | 0 | RTL, Icarus | met |
+| Sequencer slack, slow and fast, 5% derate | ≥ 0 ns | 0.206 ns (hold, fast) | routed | met |
+| Sequencer routing violations | 0 | 0 | routed | met |
+
+The project adds rows of its own for cases from the design review. They were
+met in the same run.
+
+| Row | Limit | Worst figure | Where |
+|---|---|---|---|
+| Write trip point, every sample | ≥ 0 mV | 452 mV | fs_hot, 30 samples (`signoff sim`) |
+| Write margin sigma over mean | ≤ 0.2 | 0.036 | fs_hot (`signoff sim`) |
+| Read bench bits wrong | 0 | 0 | every corner |
+| Address 0.35 ns behind `wl_en`, bits wrong | 0 | 0 | every corner |
+| Routed address behind `wl_en` | ≤ 0.35 ns | -0.037 ns | routed |
+| Extra `sae` pulses in a 20 us high phase | 0 | 0 | ff_hot |
+
+The `read` bench also prints the robust-to-fast split ratio (2.2 to 2.75), the
+time from the address edge to the wordline (1.94 ns at ss_cold, 1.73 ns at
+fs_hot) and from the wordline to `sae` (0.25 ns fast and 0.54 ns robust at
+ss_cold, 0.23 and 0.46 ns at fs_hot). The fast split is far above the 100 mV
+that the plan aimed at, because the cell pulls about 3 mV/ps at tt and the
+gate delays between tap and `sae` and between `sae` and the closing row do
+not shrink with it.
 
 ## 3. Commands
 
@@ -67,5 +95,9 @@ project uses, builds, runs the tests and the sign-off.
 ## 4. Run time
 
 A macro run spends about four minutes expanding the kit's device models
-before its first time step (2,300 kit devices, 2.5 GB). See 2.1 for the
-seconds per 10 ns cycle and the CI time.
+before its first time step (2,300 kit devices, about 2.5 GB). In the CI run of
+section 2 the `patterns` bench (147 clock cycles of 10 ns) took 43 minutes at
+tt, about 16 s of analysis per cycle with five other macro runs on the
+machine. The whole CI run, six runs at a time on 8 cores, took 52 minutes. On
+a 2-core machine it would take about three times as long, which is more than
+CI allows.

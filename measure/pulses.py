@@ -7,25 +7,15 @@ import sys
 
 import numpy as np
 
+from measure import wrdata
+from measure.wrdata import MeasureError
+
 DATA = "hold.data"
 
 
-class MeasureError(Exception):
-    pass
-
-
 def load(path):
-    try:
-        with open(path) as handle:
-            names = handle.readline().lower().split()
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise MeasureError(f"{path}: {error}") from error
-    if names != ["time", "v(wl_en)", "v(sae)"] or data.shape[1] != 3 or data.shape[0] < 10:
-        raise MeasureError(f"{path}: expected the columns time, v(wl_en) and v(sae)")
-    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
-        raise MeasureError(f"{path}: values that are not finite, or time that does not rise")
-    return data[:, 0], data[:, 1], data[:, 2]
+    wave = wrdata.load(path, ["v(wl_en)", "v(sae)"])
+    return wave["time"], wave["v(wl_en)"], wave["v(sae)"]
 
 
 def rising(time, values, level):

@@ -7,40 +7,23 @@ import sys
 
 import numpy as np
 
+from measure import wrdata
+from measure.wrdata import MeasureError
+
 DATA = "read.data"
 BITS = 16
 ADDRESS_BITS = 4
 ADDRESS_WINDOW = 2e-9
 
 
-class MeasureError(Exception):
-    pass
-
-
 # ------------------------------------------------------------------------------
 # Input
 # ------------------------------------------------------------------------------
 def load(path):
-    """Vectors of a wrdata file written with wr_vecnames and wr_singlescale."""
-    try:
-        with open(path) as handle:
-            names = handle.readline().lower().split()
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise MeasureError(f"{path}: {error}") from error
-    if not names or names[0] != "time" or data.shape[1] != len(names):
-        raise MeasureError(f"{path}: the header does not name every column")
-    if data.shape[0] < 10 or not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: too few rows, or values that are not finite")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise MeasureError(f"{path}: time does not rise")
-    wave = {name: data[:, column] for column, name in enumerate(names)}
     wanted = (["v(wl_en)", "v(we)", "v(speed)", "v(xmacro.sae)", "v(xharness.skew_ramp)", "i(vmacro)"]
               + [f"v(a{bit})" for bit in range(ADDRESS_BITS)]
               + [f"v({pin}{bit})" for pin in ("d", "q", "xmacro.bl", "xmacro.blb", "xmacro.wl") for bit in range(BITS)])
-    if missing := [name for name in wanted if name not in wave]:
-        raise MeasureError(f"{path}: no vector {', '.join(missing[:4])}")
-    return wave
+    return wrdata.load(path, wanted)
 
 
 # ------------------------------------------------------------------------------

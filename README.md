@@ -28,8 +28,10 @@ The blocks are one subcircuit a file under `cells/`. The top level
 ## 2. Results
 
 The figures below come from one `signoff run signoff/sram16x16.toml` of this
-tree in a fresh clone (commit `f1122a1`, before the write margin rows were
-extended to every corner, which a `signoff sim` of that bench then ran).
+tree in a fresh clone (commit `f1122a1`). Two later changes were not in that
+run: the write margin rows were extended to every corner, which a `signoff sim`
+of that bench then ran, and the read and hold measurements now share one file
+loader, which their tests and a rerun on that run's waveforms cover.
 Every figure is from the schematic, with estimated wire loads. No layout is
 drawn yet, so the rows that name an extracted slice are met on the schematic
 only and stay in `signoff/pending`. The worst corner or sample is given.

@@ -73,7 +73,7 @@ XMwgp2     wg_s    we       vdd     vdd  sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 a
 XMwgdn     wl_gate wgb      vss     vss  sky130_fd_pr__nfet_01v8 w=3.0  l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58
 XMwgdp     wl_gate wgb      vdd     vdd  sky130_fd_pr__pfet_01v8 w=6.0  l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58
 
-* row copy for the falling edge, four stages like the decoder
+* row copy for the falling edge, four stages against the two that close a row
 XMtrk0n    trk1    wl_gate  vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMtrk0p    trk1    wl_gate  vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMtrk1n    trk2    trk1     vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

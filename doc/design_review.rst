@@ -81,7 +81,7 @@ cover a case.
      - The energy budget left out clocked nets.
      - minor
      - Every clocked net counted.
-     - ``read`` bench at tt (7.2 pJ, row pending).
+     - ``read`` bench at tt, schematic (7.21 pJ, row pending).
    * - DR-11
      - Hold leakage remedy aimed at the pull-up.
      - minor

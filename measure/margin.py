@@ -7,13 +7,12 @@ import sys
 
 import numpy as np
 
+from measure import wrdata
+from measure.wrdata import MeasureError
+
 WAVES = "margin.data"
 COLUMNS = ["time", "v(bl)", "v(blb)", "v(xdut.q)", "v(xdut.qb)"]
 MIN_POINTS = 100
-
-
-class MeasureError(Exception):
-    pass
 
 
 # ------------------------------------------------------------------------------
@@ -21,21 +20,10 @@ class MeasureError(Exception):
 # ------------------------------------------------------------------------------
 def read_waves(path):
     """Return time, bl, blb, q and qb from a wrdata file."""
-    try:
-        with open(path) as handle:
-            header = handle.readline().lower().split()
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise MeasureError(f"{path}: {error}") from error
-    if header != COLUMNS:
+    wave = wrdata.load(path, COLUMNS[1:], rows=MIN_POINTS)
+    if list(wave) != COLUMNS:
         raise MeasureError(f"{path}: expected the columns {' '.join(COLUMNS)}")
-    if data.shape[1] != 5 or data.shape[0] < MIN_POINTS:
-        raise MeasureError(f"{path}: expected 5 columns and {MIN_POINTS} rows or more")
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: values are not finite")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise MeasureError(f"{path}: time does not increase")
-    return data.T
+    return [wave[name] for name in COLUMNS]
 
 
 # ------------------------------------------------------------------------------

@@ -8,8 +8,6 @@
 * input inverters
 XMspdn     speed_b speed    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMspdp     speed_b speed    vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMwen      we_b    we       vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMwep      we_b    we       vdd     vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * precharge release, held while any of rwl, wr_en or the row copy is high
 * four pfets in series, so 2 um each; the rising pre_b comes through the nfets
@@ -105,16 +103,18 @@ XMsae0p    sae_n   fire     vdd     vdd  sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 a
 XMsae1n    sae     sae_n    vss     vss  sky130_fd_pr__nfet_01v8 w=4.0  l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58
 XMsae1p    sae     sae_n    vdd     vdd  sky130_fd_pr__pfet_01v8 w=8.0  l=0.15 ad=2.32  as=2.32  pd=16.58 ps=16.58
 
-* write enable, the row window in a write
-XMwren0    wre_0   win_n    vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMwren1    wre_0   we_b     vss     vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMwrep0    wre_0   win_n    wre_s   vdd  sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-XMwrep1    wre_s   we_b     vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+* write enable, the delayed window in a write
+* The write drivers take the window after the address settle delay, like the
+* rows, because we and din may trail wl_en by the sequencer's output skew and
+* an early wr_en pulls a bitline of the row that is still selected.
+* NAND 1.5/0.15 both ways: one stage into the wr_en driver
+XMwren0    wre_n   win      wre_s   vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMwren1    wre_s   we       vss     vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMwrep0    wre_n   win      vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMwrep1    wre_n   we       vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* wr_en driver, 16 write drivers
-XMwr0n     wre_1   wre_0    vss     vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMwr0p     wre_1   wre_0    vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XMwr1n     wr_en   wre_1    vss     vss  sky130_fd_pr__nfet_01v8 w=3.0  l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58
-XMwr1p     wr_en   wre_1    vdd     vdd  sky130_fd_pr__pfet_01v8 w=6.0  l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58
+* wr_en driver, 16 write drivers of two 2.0 um gates
+XMwr1n     wr_en   wre_n    vss     vss  sky130_fd_pr__nfet_01v8 w=3.0  l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58
+XMwr1p     wr_en   wre_n    vdd     vdd  sky130_fd_pr__pfet_01v8 w=6.0  l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58
 
 .ends control

@@ -49,3 +49,23 @@ sequencer-flow:
 
 read: $(COSIM_LIBRARY)
 	signoff sim signoff/sram16x16.toml read --corner tt --out build/signoff/read
+
+# ------------------------------------------------------------------------------
+# Column slice layout
+# ------------------------------------------------------------------------------
+# The GDS is built, never committed. doc/column_layout.png is committed and
+# remade by `make layout-png`.
+PYTHON_EXE ?= python3
+COLUMN_GDS = build/layout/column.gds
+
+.PHONY: layout layout-png
+
+all: layout
+
+layout: $(COLUMN_GDS)
+
+$(COLUMN_GDS): layout/column.py
+	$(PYTHON_EXE) layout/column.py $@
+
+layout-png: $(COLUMN_GDS)
+	klayout -zz -rd gds=$(COLUMN_GDS) -rd png=doc/column_layout.png -r layout/plot.py

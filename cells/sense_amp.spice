@@ -11,34 +11,36 @@
 * sae edge. Floating input gates follow their sources through Cgs as the tail
 * falls, which slowed the decision past 1 ns and let the isolation Vth set
 * 0.15 mV of offset per mV.
-* 2.0/0.15: its Ron carries the input kick while the latch decides, so its
-* Vth mismatch enters the offset (about 0.13 mV per mV at 1.0/0.15)
-XMisa  inp  iso bl   vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMisb  inn  iso blb  vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 2.0/0.5: its Ron lets the input gates sag with the kick as the tail falls,
+* which lowers the input overdrive and the referred offset of the cross nfets
+XMisa  inp  iso bl   vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMisb  inn  iso blb  vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ------------------------------------------------------------------------------
 * StrongARM latch
 * ------------------------------------------------------------------------------
 * tail
-* two 2.0/0.15 fingers: fast pull of the input pair sources
+* one 2.0/0.15 finger: the input pair sets the current, a second finger only
+* loads sae
 XMtl0  tail sae vss  vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMtl1  tail sae vss  vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input pair
-* three 2.0/0.5 fingers a side: 3.5 mV pair sigma
-XMia0  xa   inp tail vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMia1  xa   inp tail vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMia2  xa   inp tail vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMib0  xb   inn tail vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMib1  xb   inn tail vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMib2  xb   inn tail vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* three 2.0/1.0 fingers a side: 2.3 mV pair sigma, and a low current density
+* that keeps the cross nfets' offset at about 0.35 mV per mV at the input
+XMia0  xa   inp tail vss sky130_fd_pr__nfet_01v8 w=2.0 l=1.0 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMia1  xa   inp tail vss sky130_fd_pr__nfet_01v8 w=2.0 l=1.0 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMia2  xa   inp tail vss sky130_fd_pr__nfet_01v8 w=2.0 l=1.0 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMib0  xb   inn tail vss sky130_fd_pr__nfet_01v8 w=2.0 l=1.0 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMib1  xb   inn tail vss sky130_fd_pr__nfet_01v8 w=2.0 l=1.0 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMib2  xb   inn tail vss sky130_fd_pr__nfet_01v8 w=2.0 l=1.0 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * cross-coupled nfets
-* two 2.0/0.5 fingers a side: 4.3 mV pair sigma, 0.9 mV per mV at the input
-XMna0  oa   ob  xa   vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMna1  oa   ob  xa   vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMnb0  ob   oa  xb   vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMnb1  ob   oa  xb   vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* two 2.0/0.25 fingers a side: 7.2 mV pair sigma at 0.35 mV per mV. Longer
+* fingers are weaker and raise their own weight, up to 1.6 at 2.0/1.0.
+XMna0  oa   ob  xa   vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMna1  oa   ob  xa   vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMnb0  ob   oa  xb   vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMnb1  ob   oa  xb   vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * cross-coupled pfets
 * 2.0/0.3: 10.7 mV pair sigma, acts only late in regeneration
@@ -76,12 +78,18 @@ XMrp1  sqb  q   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244
 XMrn0  qb   sa  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMrn1  qb   q   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* isolation control, off once either side is set
-* minimum NOR and inverter, delay does not matter here
+* isolation control, off once either side is set, on again with sae low
+* The isolation reopens as sae falls rather than after sa and sb reset. The
+* reset lifts the floating input gates above vdd, and through the long
+* isolation they settled too late for the next decision (2.1 mV of
+* hysteresis at ss_cold).
+* minimum OAI21 and inverter, delay does not matter here
 XMip0  iso_m sa    vdd   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMip1  iso_n sb    iso_m vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMin0  iso_n sa    vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMin1  iso_n sb    vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMip2  iso_n sae   vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMin0  iso_n sa    iso_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMin1  iso_n sb    iso_s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMin2  iso_s sae   vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMiop  iso   iso_n vdd   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMion  iso   iso_n vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 

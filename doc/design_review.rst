@@ -3,10 +3,11 @@ Design review
 =============
 
 The plan of the macro was reviewed against the specification before design
-work began, and a second reading of the plan added four cases. The table
-below keeps each failing case, its severity, the fix that the design carries
-and the test or run that covers it. "Not yet" names the release that will
-cover a case.
+work began, and a second reading of the plan added four cases. A reading of
+the first release's netlists and benches, with short simulations of copies
+of them, added the cases R3-1 to R3-5. The table below keeps each failing
+case, its severity, the fix that the design carries and the test or run that
+covers it. "Not yet" names the release that will cover a case.
 
 1. Findings
 ===========
@@ -114,8 +115,52 @@ cover a case.
        rows pass.
      - serious
      - ``offset`` prints the thresholds after a stored 0 and a stored 1.
-     - Not yet: offset at every corner and the combined check (second
-       release).
+       The threshold of the nominal circuit is held within 2 mV at every
+       corner, so that sigma and the least fast split set the margin.
+     - Rows ``offset_systematic_prev0`` and ``offset_systematic_prev1`` at
+       every corner. The combined margin, (least fast split minus the
+       systematic offset) over sigma, is printed with the datasheet.
+   * - R3-1
+     - ``wr_en`` came from the row window ahead of the address settle delay.
+       With ``we`` and ``din`` 309 ps behind ``wl_en`` at ff_hot, a read right
+       after a write returned the written word, and at 389 ps the row was
+       overwritten.
+     - serious
+     - The write drivers take the delayed window ``win``, as the rows do, so
+       ``wr_en`` rises only after the settle delay.
+     - ``read`` bench: its skew steps delay the address, ``we`` and ``din``
+       together by 0.35 ns and read right after a write of another word, at
+       every corner (row ``skew_errors``).
+   * - R3-2
+     - The offset row was met by one 30-sample draw. 300 samples gave
+       6.60 mV at ff_hot.
+     - serious
+     - The sense amplifier is designed for an expected sigma of 5.0 mV or
+       less at every corner.
+     - ``offset`` bench with 300 samples at tt, ss_cold and ff_hot, outside
+       CI (``make offset-mismatch``), on the schematic and on the extracted
+       slice.
+   * - R3-3
+     - A high phase shorter than ``wl_en`` to ``sae`` fires no ``sae``, and the
+       outputs keep the previous word.
+     - minor
+     - The minimum high phase is stated with the timing.
+     - One read at that high phase at ss_cold, outside CI
+       (``make high-phase``).
+   * - R3-4
+     - The wire estimates assumed a 1.9 um pitch that the cell and the
+       2 um sense fingers do not fit.
+     - minor
+     - The drawn slice sets the pitch. Its own wires come from extraction,
+       and the remaining estimates are scaled to its pitch.
+     - ``column`` layout, extracted into every macro bench.
+   * - R3-5
+     - The least split is in a read right after a write, which the ``read``
+       bench did not include.
+     - minor
+     - The split figures take every read, including reads right after a
+       write.
+     - ``read`` bench at every corner, ``tests/test_read_measure.py``.
 
 2. Changes to the plan
 ======================

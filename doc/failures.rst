@@ -125,3 +125,41 @@ cause and the fix are given for each, and the run that showed it is named.
    long-channel inverters (0.42/0.5 and 0.84/0.5) and a NOR, and its falling
    edge does not. The same run then gave no error, and fast access at ff_hot
    went from 1.03 to 1.59 ns.
+
+6. Column slice layout
+======================
+
+Each failure below was reported by the ``drc`` or ``lvs`` check of
+``signoff run signoff/column.toml`` on a draft of ``layout/column.py``.
+
+6.1 Implant neck in the tap strips
+   A 0.27 um nsdm band in the tap strips made a diagonal neck with the pfet
+   psdm (nsdm.2, psdm.1). Fix: a 0.38 um band in a 1.42 um strip.
+
+6.2 Poly contact too close to p-diffusion
+   Magic's rules need 0.235 um from a poly contact to p-diffusion (licon.9
+   with the psdm enclosure), not 0.19 um. Fix: a 0.595 um gap in the cell,
+   which set the pitch at 4.16 um against 4.07 um.
+
+6.3 Substrate joined the two vss edges
+   In a lone slice the two vss rails met only through the substrate, and LVS
+   reported a device reaching its net through the well. Fix: a met1 link
+   between the rails in the tap strips.
+
+6.4 Contact too close to a gate
+   A 0.265 um end diffusion put the contact off the grid, and at 0.27 um it
+   sat 0.05 um from the gate (licon.11). Fix: 0.28 um end diffusions.
+
+6.5 Poly pads of adjacent gates collided
+   Contact pads of neighbouring gates on one side broke poly.2 and npc.2.
+   Fix: staggered pads, and the isolation and tail gates joined on one poly
+   bar with a single contact.
+
+6.6 Contact off its strap and missing implant
+   Trimmed contact rows left an mcon off its li1 strap (ct.4), and the
+   write driver's nfets were drawn without nsdm and extracted as pfets. Fix:
+   longer straps, and the implant drawn.
+
+6.7 Precharge well too close to the array's well
+   The precharge nwell was 0.2 um from the array's well column. Fix: the two
+   wells are merged.

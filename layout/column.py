@@ -18,10 +18,10 @@ import klayout.db as db
 # isolation and cross-coupled pfets are drawn as one finger a side.
 #              W     L     fingers
 SENSE_AMP = {
-    "is":    (2.0,  0.15, 1),    # XMisa XMisb, isolation pfets
-    "tl":    (2.0,  0.15, 2),    # XMtl*, tail
-    "ia":    (2.0,  0.50, 3),    # XMia* XMib*, input pair
-    "na":    (2.0,  0.50, 2),    # XMna* XMnb*, cross-coupled nfets
+    "is":    (2.0,  0.50, 1),    # XMisa XMisb, isolation pfets
+    "tl":    (2.0,  0.15, 1),    # XMtl*, tail
+    "ia":    (2.0,  1.00, 3),    # XMia* XMib*, input pair
+    "na":    (2.0,  0.25, 2),    # XMna* XMnb*, cross-coupled nfets
     "pa":    (2.0,  0.30, 1),    # XMpa XMpb, cross-coupled pfets
     "ro":    (0.5,  0.15, 1),    # XMroa XMrob XMrxa XMrxb, reset
     "bn":    (0.5,  0.15, 1),    # XMban XMbbn, buffer nfets
@@ -29,7 +29,8 @@ SENSE_AMP = {
     "sp":    (0.84, 0.15, 1),    # XMsp* XMrp*, SR latch pfets
     "sn":    (0.42, 0.15, 1),    # XMsn* XMrn*, SR latch nfets
     "ip":    (0.84, 0.15, 1),    # XMip0 XMip1 XMiop, isolation control pfets
-    "in":    (0.42, 0.15, 1),    # XMin0 XMin1 XMion, isolation control nfets
+    "ie":    (0.42, 0.15, 1),    # XMip2, isolation control sae pfet
+    "in":    (0.42, 0.15, 1),    # XMin0 XMin1 XMin2 XMion, isolation control nfets
     "op":    (1.5,  0.15, 1),    # XMop, output pfet
     "on":    (0.75, 0.15, 1),    # XMon, output nfet
 }
@@ -44,7 +45,8 @@ assert SENSE_AMP["is"][2] == 1 and SENSE_AMP["pa"][2] == 1, "one isolation and p
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
     "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
-    "via": (68, 44), "met2": (69, 20), "nsdm": (93, 44), "psdm": (94, 20),
+    "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+    "nsdm": (93, 44), "psdm": (94, 20),
     "npc": (95, 20), "hvtp": (78, 44),
     "li_label": (67, 5), "met1_label": (68, 5), "met2_label": (69, 5),
     "li_pin": (67, 16), "met1_pin": (68, 16), "met2_pin": (69, 16),
@@ -99,6 +101,10 @@ def via(x, y, horizontal=True):
     box("met2", x - 0.075 - ey, y - 0.075 - ex, x + 0.075 + ey, y + 0.075 + ex)
 
 
+def via2(x, y):
+    square("via2", x, y, 0.2)
+    box("met2", x - 0.14, y - 0.185, x + 0.14, y + 0.185)
+    box("met3", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
 
 
 def poly_contact(x, y, horizontal=True):
@@ -485,19 +491,26 @@ def precharge(y0):
 # Sense amplifier tracks
 # ------------------------------------------------------------------------------
 # Nets that cross sections run on met2; devices reach them by li straps and
-# stacked contacts, and poly contacts sit in the side channels.
+# stacked contacts, and poly contacts sit in the side channels. Every track
+# of the latch has its mirror image about the vdd rail, and a mirrored pair
+# is drawn over the same length. Capacitance on xa, xb, oa or ob moves the
+# threshold by 20 to 70 mV per fF, so the two sides must extract alike.
 TRACK = {
-    "inp": X_BL, "ob": X_BL + 0.4, "xa": X_BL + 0.8, "sae": X_BL + 1.195,
-    "inn": X_BLB, "oa": X_BLB - 0.4, "xb": X_BLB - 0.8, "iso": X_BLB - 1.195,
+    "inp": X_BL, "ob": X_BL + 0.4, "xa": X_BL + 0.8,
+    "inn": X_BLB, "oa": X_BLB - 0.4, "xb": X_BLB - 0.8,
 }
+X_SAE = (X_BL + 1.195, X_BLB - 1.195)  # sae on both inner tracks
+X_POLY = (WIDTH - X_RIGHT_POLY, X_RIGHT_POLY)
+X_ISO = (X_VDD - 0.48, X_VDD + 0.48)  # iso landings beside the vdd rail
 MARGIN = 0.2                          # licon row margin on wide strips
+SHIELD = 0.52                         # gap between pair islands, holds a vss li shield
+ROW = 0.52                            # cross nfet diffusions, room for the gate drops
 
-
-REACH = {}                            # net: (track x, [y of every via on it])
+REACH = {}                            # (net, track x): [y of every via on it]
 
 
 def note(net, x, y):
-    REACH.setdefault(net, (x, []))[1].append(y)
+    REACH.setdefault((net, round(x, 3)), []).append(y)
 
 
 def drop(x, y, net=None):
@@ -528,41 +541,48 @@ def wide_chain(y_top, items):
     return Chain(y_top, X_STRIP[0], 2.0, items, margin=MARGIN)
 
 
-def centroid_order(count):
-    """Finger order of a pair sharing its source, drains shared in pairs.
+def centroid_slots(count):
+    """Island order of a pair, A first, with equal centroids.
 
-    Returns labels along the chain and the index of the source diffusion that
-    is lengthened by one finger pitch (or None), so that both devices have
-    their centroid at the same place.
+    An odd count needs one empty slot, which holds a dummy.
     """
-    best = None
-    for code in range(2 ** (count + 1)):
-        units = [1] + [2] * (count - 1) + [1]
-        labels = []
-        for bit, size in enumerate(units):
-            labels += ["A" if code >> bit & 1 else "B"] * size
-        if labels.count("A") != count or labels[0] != "A":
-            continue
-        for gap in [None] + list(range(1, 2 * count, 2)):
-            position = [i + (1 if gap is not None and i >= gap else 0) for i in range(2 * count)]
-            a = sum(p for p, l in zip(position, labels) if l == "A")
-            b = sum(p for p, l in zip(position, labels) if l == "B")
-            if a == b and (best is None or (best[1] is not None and gap is None)):
-                best = (labels, gap)
-    return best
+    for empty in (0, 1):
+        size = 2 * count + empty
+        for code in range(3 ** size):
+            labels = []
+            for slot in range(size):
+                code, digit = divmod(code, 3)
+                labels.append("AB"[digit] if digit < 2 else None)
+            if (labels[0] != "A" or labels[-1] is None or labels.count(None) != empty
+                    or labels.count("A") != count):
+                continue
+            a = sum(i for i, label in enumerate(labels) if label == "A")
+            b = sum(i for i, label in enumerate(labels) if label == "B")
+            if a == b:
+                return labels
+    raise ValueError("no common-centroid order for %d fingers" % count)
+
+
+def shield(y):
+    """Slice-wide vss li between two pair islands."""
+    box("li", -0.085, y - 0.085, WIDTH + 0.085, y + 0.085)
+    drop(0.0, y)
+    drop(WIDTH, y)
 
 
 def dummy_island(y_top, length, rail):
-    """A finger with gate, source and drain on its rail, for the pair ends."""
+    """A finger with gate, source and drain on its rail, tied on both sides."""
     chain = wide_chain(y_top, [("d", rail), ("g", rail, length), ("d", rail)])
     for y in chain.centres(rail):
         strap(y, 0.0)
+        strap(y, WIDTH)
         drop(0.0, y)
+        drop(WIDTH, y)
     y_gate, = chain.centres(rail, "g")
-    gate_out(y_gate, X_RIGHT_POLY)
-    y_upper = chain.centres(rail)[0]
-    strap(y_upper, X_RIGHT_POLY + 0.085)
-    box("li", X_RIGHT_POLY - 0.085, y_gate, X_RIGHT_POLY + 0.085, y_upper)
+    y_upper, y_lower = chain.centres(rail)
+    for x in X_POLY:
+        gate_out(y_gate, x)
+        box("li", x - 0.085, y_lower, x + 0.085, y_upper)
     return chain.end
 
 
@@ -625,16 +645,21 @@ def sense_core(y_top, x_din, y_din):
             strap(y_net, x)
             drop(x, y_net, name)
     y_gates = first.centres("iso", "g") + second.centres("iso", "g")
-    for y_gate in y_gates:
-        box("poly", 0.8, y_gate - 0.075, X_STRIP[0], y_gate + 0.075)
-    box("poly", 0.8, y_gates[-1] - 0.075, 0.95, y_gates[0] + 0.075)
     y_iso = first.end - 0.3
-    poly_contact(0.85, y_iso, horizontal=False)
-    mcon(0.85, y_iso, pad=False)
-    box("met1", 0.85 - 0.115, y_iso - 0.145, TRACK["iso"] + 0.16, y_iso + 0.145)
-    via(TRACK["iso"], y_iso)
-    note("iso", TRACK["iso"], y_iso)
-    y_iso_top = y_iso
+    for side, x in ((-1, 0.85), (1, WIDTH - 0.85)):
+        edge = X_STRIP[0] if side < 0 else X_STRIP[1]
+        for y_gate in y_gates:
+            box("poly", x + 0.05 * side, y_gate - l_is / 2, edge, y_gate + l_is / 2)
+        box("poly", x - 0.075, y_gates[-1] - l_is / 2, x + 0.075, y_gates[0] + l_is / 2)
+        poly_contact(x, y_iso, horizontal=False)
+        mcon(x, y_iso, pad=False)
+    box("met1", 0.85 - 0.115, y_iso - 0.145, WIDTH - 0.85 + 0.115, y_iso + 0.145)
+
+    # iso rides on met3 over the vdd rail, away from the latch tracks
+    for x in X_ISO:
+        via(x, y_iso)
+        via2(x, y_iso)
+    box("met3", X_ISO[0] - 0.165, y_iso - 0.165, X_ISO[1] + 0.165, y_iso + 0.165)
 
     # cross-coupled pfets, a dummy at each end
     y = second.end - 0.27
@@ -652,15 +677,15 @@ def sense_core(y_top, x_din, y_din):
     strap(y_ob, TRACK["ob"])
     drop(TRACK["ob"], y_ob, "ob")
     y_g, = top_half.centres("ob", "g")
-    gate_out(y_g, X_LEFT_POLY)
-    box("li", X_LEFT_POLY, y_g - 0.085, TRACK["ob"] + 0.085, y_g + 0.085)
+    gate_out(y_g, X_POLY[0])
+    box("li", X_POLY[0], y_g - 0.085, TRACK["ob"] + 0.085, y_g + 0.085)
     drop(TRACK["ob"], y_g, "ob")
     y_g, = bottom_half.centres("oa", "g")
-    gate_out(y_g, X_RIGHT_POLY)
-    box("li", TRACK["oa"] - 0.085, y_g - 0.085, X_RIGHT_POLY, y_g + 0.085)
+    gate_out(y_g, X_POLY[1])
+    box("li", TRACK["oa"] - 0.085, y_g - 0.085, X_POLY[1], y_g + 0.085)
     drop(TRACK["oa"], y_g, "oa")
-    for chain, x, y_rail in ((top_half, X_RIGHT_POLY, top_half.centres("vdd")[0]),
-                             (bottom_half, X_LEFT_POLY, bottom_half.centres("vdd")[-1])):
+    for chain, x, y_rail in ((top_half, X_POLY[1], top_half.centres("vdd")[0]),
+                             (bottom_half, X_POLY[0], bottom_half.centres("vdd")[-1])):
         y_g, = chain.centres("vdd", "g")
         gate_out(y_g, x)
         strap(y_rail, x)
@@ -693,13 +718,14 @@ def sense_core(y_top, x_din, y_din):
     drop(X_VDD, resets[0].centres("vdd")[0])
     y_sae = resets[0].end - 0.3
     control_line("sae", y_sae)
-    via(TRACK["sae"], y_sae)
-    note("sae", TRACK["sae"], y_sae)
+    for x in X_SAE:
+        via(x, y_sae)
+        note("sae", x, y_sae)
     y_well_bottom = y_sae - 0.3
     box("nwell", 0.0, y_well_bottom, WIDTH, y_well_top)
     box("psdm", 0.0, y_well_bottom - 0.2, WIDTH, y_p - 0.545)
 
-    return y_well_bottom, y_iso_top, y_sae
+    return y_well_bottom, y_iso, y_sae
 
 
 def tap_row(y_top):
@@ -722,67 +748,54 @@ def sense_pairs(y_top):
     l_tl, n_tl = SENSE_AMP["tl"][1:]
     y = tap_row(y_top) - 0.27
     y_implant = y + 0.145
+    y_tails = []
 
-    # cross-coupled nfets, runs of one device between breaks
-    if n_na % 2 == 0:
-        labels = list("ABBA" * (n_na // 2))
-    else:
-        labels = centroid_order(n_na)[0]
-    y = dummy_island(y, l_na, "vss") - 0.27
-    runs = []
-    for label in labels:
-        if runs and runs[-1][0] == label:
-            runs[-1][1] += 1
-        else:
-            runs.append([label, 1])
-    nets = {"A": ("xa", "oa", "ob"), "B": ("xb", "ob", "oa")}
-    for number, (label, count) in enumerate(runs):
-        source, drain, gate = nets[label]
-        ends = (source, drain) if number < len(runs) / 2 else (drain, source)
-        items = [("d", ends[0])]
-        for finger in range(count):
-            items += [("g", gate, l_na), ("d", ends[(finger + 1) % 2])]
-        chain = wide_chain(y, items)
-        for y_net in chain.centres(source):
-            strap(y_net, TRACK[source])
-            drop(TRACK[source], y_net, source)
-        for y_net in chain.centres(drain):
-            strap(y_net, TRACK[drain])
-            drop(TRACK[drain], y_net, drain)
-        for y_gate in chain.centres(gate, "g"):
-            x = X_LEFT_POLY if gate == "ob" else X_RIGHT_POLY
-            gate_out(y_gate, x)
-            box("li", min(x, TRACK[gate]) - 0.085, y_gate - 0.085, max(x, TRACK[gate]) + 0.085, y_gate + 0.085)
-            drop(TRACK[gate], y_gate, gate)
-        y = chain.end - 0.27
-    y = dummy_island(y, l_na, "vss") - 0.27
+    # One finger an island, every island drawn alike and fenced by vss
+    # shields, so that each A finger extracts as the mirror image of a B
+    # finger. Shared diffusions gave oa twice the drain junction of ob.
+    def section(y, length, slots, island):
+        for label in slots:
+            shield(y - SHIELD / 2)
+            y -= SHIELD
+            if label is None:
+                y = dummy_island(y, length, "vss")
+            else:
+                y = island(y, label)
+        shield(y - SHIELD / 2)
+        return dummy_island(y - SHIELD, length, "vss")
 
-    # input pair, one chain sharing the tail
-    labels, gap = centroid_order(n_ia)
-    y = dummy_island(y, l_ia, "vss") - 0.27
-    items = [("d", "xa" if labels[0] == "A" else "xb")]
-    for finger, label in enumerate(labels):
-        items.append(("g", "inp" if label == "A" else "inn", l_ia))
-        index = finger + 1
-        if index % 2:
-            length = SHARED + (l_ia + SHARED if index == gap else 0)
-            items.append(("d", "tail", length if index < 2 * n_ia else END))
-        else:
-            items.append(("d", "xa" if label == "A" else "xb"))
-    chain = wide_chain(y, items)
-    for net in ("xa", "xb"):
-        for y_net in chain.centres(net):
+    def cross_island(y, label):
+        source, gate, drain = {"A": ("xa", "ob", "oa"), "B": ("xb", "oa", "ob")}[label]
+        chain = wide_chain(y, [("d", source, ROW), ("g", gate, l_na), ("d", drain, ROW)])
+        for net in (source, drain):
+            y_net, = chain.centres(net)
             strap(y_net, TRACK[net])
             drop(TRACK[net], y_net, net)
-    y_tails = chain.centres("tail")
-    for y_net in y_tails:
+        y_gate, = chain.centres(gate, "g")
+        x = X_POLY[0] if gate == "ob" else X_POLY[1]
+        gate_out(y_gate, x)
+        box("li", min(x, TRACK[gate]) - 0.085, y_gate - 0.085, max(x, TRACK[gate]) + 0.085, y_gate + 0.085)
+        drop(TRACK[gate], y_gate, gate)
+        return chain.end
+
+    def input_island(y, label):
+        drain, gate = {"A": ("xa", "inp"), "B": ("xb", "inn")}[label]
+        chain = wide_chain(y, [("d", drain), ("g", gate, l_ia), ("d", "tail")])
+        y_net, = chain.centres(drain)
+        strap(y_net, TRACK[drain])
+        drop(TRACK[drain], y_net, drain)
+        y_net, = chain.centres("tail")
         mcon(X_VDD, y_net, horizontal=False)
-    for net, x in (("inp", X_BL), ("inn", X_BLB)):
-        for y_gate in chain.centres(net, "g"):
-            gate_out(y_gate, x)
-            drop(x, y_gate, net)
-    y_input_end = min(chain.centres("inp", "g") + chain.centres("inn", "g"))
-    y = dummy_island(chain.end - 0.27, l_ia, "vss") - 0.6
+        y_tails.append(y_net)
+        y_gate, = chain.centres(gate, "g")
+        gate_out(y_gate, TRACK[gate])
+        drop(TRACK[gate], y_gate, gate)
+        return chain.end
+
+    # cross-coupled nfets, then the input pair
+    y = dummy_island(y, l_na, "vss")
+    y = section(y, l_na, centroid_slots(n_na), cross_island)
+    y = section(y, l_ia, centroid_slots(n_ia), input_island) - 0.6
 
     # tail
     items = [("d", "vss")]
@@ -790,25 +803,31 @@ def sense_pairs(y_top):
         items += [("g", "sae", l_tl), ("d", "tail" if finger % 2 == 0 else "vss")]
     chain = wide_chain(y, items)
     for y_net in chain.centres("vss"):
-        strap(y_net, WIDTH)
-        drop(WIDTH, y_net)
+        for x in (0.0, WIDTH):
+            strap(y_net, x)
+            drop(x, y_net)
     y_tails += chain.centres("tail")
     for y_net in chain.centres("tail"):
         mcon(X_VDD, y_net, horizontal=False)
     box("met1", X_VDD - 0.07, min(y_tails), X_VDD + 0.07, max(y_tails))
     y_gates = chain.centres("sae", "g")
-    for y_gate in y_gates:
-        box("poly", 0.8, y_gate - 0.075, X_STRIP[0], y_gate + 0.075)
     y_contact = y + 0.3
-    box("poly", 0.8, y_gates[-1] - 0.075, 0.95, y_contact)
-    poly_contact(0.85, y_contact, horizontal=False)
-    mcon(0.85, y_contact, pad=False)
-    box("met1", 0.85 - 0.115, y_contact - 0.145, TRACK["sae"] + 0.16, y_contact + 0.145)
-    via(TRACK["sae"], y_contact)
-    note("sae", TRACK["sae"], y_contact)
+    for side, x in ((-1, 0.85), (1, WIDTH - 0.85)):
+        edge = X_STRIP[0] if side < 0 else X_STRIP[1]
+        for y_gate in y_gates:
+            box("poly", x + 0.05 * side, y_gate - 0.075, edge, y_gate + 0.075)
+        box("poly", x - 0.075, y_gates[-1] - 0.075, x + 0.075, y_contact)
+        poly_contact(x, y_contact, horizontal=False)
+        mcon(x, y_contact, pad=False)
+    for x_contact, x_track in zip((0.85, WIDTH - 0.85), X_SAE):
+        box("met1", min(x_contact, x_track) - 0.16, y_contact - 0.145,
+            max(x_contact, x_track) + 0.16, y_contact + 0.145)
+        via(x_track, y_contact)
+        note("sae", x_track, y_contact)
+    note("sae_logic", X_SAE[0], y_contact)
     y = tap_row(chain.end - 0.27)
     box("nsdm", 0.0, chain.end - 0.145, WIDTH, y_implant)
-    return y, y_input_end, min(y_gates)
+    return y
 
 
 # ------------------------------------------------------------------------------
@@ -818,9 +837,11 @@ def sense_pairs(y_top):
 # group. Contacted diffusions are 0.7 long, so every strap and every gate
 # contact can run sideways to its track without meeting its neighbours.
 LOGIC = 0.70
-X_JOG = 3.25                          # li jog from the iso_n drain to its gate
+X_JOG = 3.25                          # li line of iso_n, drains to gates
+X_ISO_S = 2.45                        # met1 jog between the iso_s diffusions
+X_SAE_GATE = 1.5                      # sae gate contacts, clear of the strip
 LOGIC_TRACK = {
-    "q": X_BL, "ob": X_BL + 0.4, "sa": X_BL + 0.8, "iso_n": X_BL + 1.195,
+    "q": X_BL, "ob": X_BL + 0.4, "sa": X_BL + 0.8, "sae": X_BL + 1.195,
     "qb": X_BLB, "oa": X_BLB - 0.4, "sb": X_BLB - 0.8, "iso": X_BLB - 1.195,
     "vdd": X_VDD, "vss": 0.0,
 }
@@ -839,43 +860,59 @@ def logic_chain(y_top, width, items):
             box("li", min(x, X_VDD) - 0.085, y - 0.085, max(x, X_VDD) + 0.085, y + 0.085)
             drop(x, y, net if net not in ("vdd", "vss") else None)
         elif kind == "g":
-            x = X_JOG if net == "iso_n" else x
+            x = {"iso_n": X_JOG, "sae": X_SAE_GATE}.get(net, x)
             edge = X_VDD + (width / 2 if x > X_VDD else -width / 2)
             box("poly", min(edge, x), y - 0.075, max(edge, x), y + 0.075)
             poly_contact(x, y, horizontal=False)
-            if net != "iso_n":
+            if net == "sae":
+                box("li", x, y - 0.085, LOGIC_TRACK[net] + 0.085, y + 0.085)
+                drop(LOGIC_TRACK[net], y, "sae_logic")
+            elif net != "iso_n":
                 drop(x, y, net)
     return chain
 
 
-def iso_n_jog(chain):
-    """Tie the iso_n drain to the iso_n gate of the same strip on li."""
-    y_drain, = chain.centres("iso_n")
-    y_gate, = chain.centres("iso_n", "g")
-    box("li", X_VDD, y_drain - 0.085, X_JOG + 0.085, y_drain + 0.085)
-    box("li", X_JOG - 0.085, min(y_drain, y_gate), X_JOG + 0.085, max(y_drain, y_gate))
+def iso_jogs(chains):
+    """iso_n on one li line at the right, iso_s pairs on met1."""
+    rows = []
+    for chain in chains:
+        for y in chain.centres("iso_n"):
+            box("li", X_VDD, y - 0.085, X_JOG + 0.085, y + 0.085)
+            rows.append(y)
+        rows += chain.centres("iso_n", "g")
+        sources = chain.centres("iso_s")
+        for y in sources:
+            box("li", X_VDD, y - 0.085, X_ISO_S + 0.085, y + 0.085)
+            mcon(X_ISO_S, y, horizontal=False)
+        if sources:
+            box("met1", X_ISO_S - 0.085, min(sources) - 0.145, X_ISO_S + 0.085, max(sources) + 0.145)
+    box("li", X_JOG - 0.085, min(rows), X_JOG + 0.085, max(rows))
 
 
 def sense_logic(y_top):
     """Logic nfets under the last substrate tap row, then the pfets in a well."""
-    w = {key: SENSE_AMP[key][0] for key in ("bn", "bp", "sn", "sp", "in", "ip", "on", "op")}
+    w = {key: SENSE_AMP[key][0] for key in ("bn", "bp", "sn", "sp", "in", "ip", "ie", "on", "op")}
     y = y_top - 0.27
     y_implant = y + 0.145
+
+    # The isolation control sits next to the output stage, so that iso_n
+    # needs no met2 track and sae can take its place.
     nfets = [
         (w["bn"], [("d", "sa"), ("g", "oa"), ("d", "vss"), ("g", "ob"), ("d", "sb")]),
         (w["sn"], [("d", "vss"), ("g", "sb"), ("d", "q"), ("g", "qb"), ("d", "vss"),
                    ("g", "q"), ("d", "qb"), ("g", "sa"), ("d", "vss")]),
-        (w["in"], [("d", "vss"), ("g", "sb"), ("d", "iso_n"), ("g", "sa"), ("d", "vss"),
-                   ("g", "iso_n"), ("d", "iso")]),
+        (w["in"], [("d", "iso_s"), ("g", "sa"), ("d", "iso_n"), ("g", "sb"), ("d", "iso_s"),
+                   ("g", "sae"), ("d", "vss"), ("g", "iso_n"), ("d", "iso")]),
         (w["on"], [("d", "vss"), ("g", "qb"), ("d", "dout")]),
     ]
     pfets = [
         (w["op"], [("d", "dout"), ("g", "qb"), ("d", "vdd")]),
+        (w["ip"], [("d", "iso_n"), ("g", "sb"), ("d", "iso_m"), ("g", "sa"), ("d", "vdd"),
+                   ("g", "iso_n"), ("d", "iso")]),
+        (w["ie"], [("d", "iso_n"), ("g", "sae"), ("d", "vdd")]),
         (w["bp"], [("d", "sa"), ("g", "oa"), ("d", "vdd"), ("g", "ob"), ("d", "sb")]),
         (w["sp"], [("d", "q"), ("g", "sb"), ("d", "sq"), ("g", "qb"), ("d", "vdd"),
                    ("g", "q"), ("d", "sqb"), ("g", "sa"), ("d", "qb")]),
-        (w["ip"], [("d", "iso_n"), ("g", "sb"), ("d", "iso_m"), ("g", "sa"), ("d", "vdd"),
-                   ("g", "iso_n"), ("d", "iso")]),
     ]
     chains = []
     for width, items in nfets:
@@ -887,9 +924,7 @@ def sense_logic(y_top):
     for width, items in pfets:
         chains.append(logic_chain(y, width, items))
         y = chains[-1].end - 0.27
-    for chain in chains:
-        if chain.centres("iso_n"):
-            iso_n_jog(chain)
+    iso_jogs(chains)
 
     # output, drains joined on li at the left
     y_n, = chains[3].centres("dout")
@@ -914,6 +949,14 @@ def sense_logic(y_top):
 
 
 
+def mirrored():
+    """Track pairs drawn over the same length, as REACH keys."""
+    pairs = [(left, right, TRACK) for left, right in (("inp", "inn"), ("ob", "oa"), ("xa", "xb"))]
+    pairs += [(left, right, LOGIC_TRACK) for left, right in (("sa", "sb"), ("q", "qb"))]
+    keys = [((left, round(x[left], 3)), (right, round(x[right], 3))) for left, right, x in pairs]
+    return keys + [(("sae", round(X_SAE[0], 3)), ("sae", round(X_SAE[1], 3)))]
+
+
 # ------------------------------------------------------------------------------
 # Slice
 # ------------------------------------------------------------------------------
@@ -923,13 +966,26 @@ def column():
     y_driver, x_din, y_din, y_din_b = write_driver(0.0)
     box("nsdm", 0.0, y_driver - 0.8 - 0.42 - 0.125, WIDTH, 0.0)
     y_core, y_iso, y_sae = sense_core(y_driver - 0.8, x_din, y_din)
-    y_pairs, y_input, y_tail = sense_pairs(y_core - 0.195)
+    y_pairs = sense_pairs(y_core - 0.195)
     y_bottom, chains = sense_logic(y_pairs)
 
-    # tracks
+    # tracks, mirrored pairs over the same length
     rails(y_bottom, y_top)
-    for net, (x, ys) in REACH.items():
+    for left, right in mirrored():
+        ys = REACH[left] + REACH[right]
+        for key in (left, right):
+            # inp starts one isolation chain above inn, past the blb contact
+            upper = max(REACH[key]) if key[0] in ("inp", "inn") else max(ys)
+            REACH[key] = [min(ys), upper]
+    for (net, x), ys in REACH.items():
         box("met2", x - 0.07, min(ys), x + 0.07, max(ys))
+
+    # iso down the middle on met3 to its logic track
+    x_logic = LOGIC_TRACK["iso"] + 0.02
+    y_logic = max(REACH[("iso", round(LOGIC_TRACK["iso"], 3))])
+    box("met3", X_VDD - 0.15, y_logic - 0.165, X_VDD + 0.15, y_iso)
+    box("met3", X_VDD - 0.15, y_logic - 0.165, x_logic + 0.165, y_logic + 0.165)
+    via2(x_logic, y_logic)
 
     # supply labels on the middle tap strip
     middle = STRIP + 8 * CELL + STRIP / 2

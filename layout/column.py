@@ -496,8 +496,8 @@ def precharge(y0):
 # is drawn over the same length. Capacitance on xa, xb, oa or ob moves the
 # threshold by 20 to 70 mV per fF, so the two sides must extract alike.
 TRACK = {
-    "inp": X_BL, "ob": X_BL + 0.4, "xa": X_BL + 0.8,
-    "inn": X_BLB, "oa": X_BLB - 0.4, "xb": X_BLB - 0.8,
+    "inp": X_BL, "ob": X_BL + 0.4, "xb": X_BL + 0.8,
+    "inn": X_BLB, "oa": X_BLB - 0.4, "xa": X_BLB - 0.8,
 }
 X_SAE = (X_BL + 1.195, X_BLB - 1.195)  # sae on both inner tracks
 X_POLY = (WIDTH - X_RIGHT_POLY, X_RIGHT_POLY)
@@ -541,12 +541,13 @@ def wide_chain(y_top, items):
     return Chain(y_top, X_STRIP[0], 2.0, items, margin=MARGIN)
 
 
-def centroid_slots(count):
+def centroid_slots(count, balanced=False):
     """Island order of a pair, A first, with equal centroids.
 
-    An odd count needs one empty slot, which holds a dummy.
+    An odd count needs one empty slot, which holds a dummy. A balanced order
+    also gives both sides the same number of island faces next to a dummy.
     """
-    for empty in (0, 1):
+    for empty in (0, 1, 2):
         size = 2 * count + empty
         for code in range(3 ** size):
             labels = []
@@ -558,9 +559,16 @@ def centroid_slots(count):
                 continue
             a = sum(i for i, label in enumerate(labels) if label == "A")
             b = sum(i for i, label in enumerate(labels) if label == "B")
-            if a == b:
+            if a == b and (not balanced or dummy_faces(labels, "A") == dummy_faces(labels, "B")):
                 return labels
     raise ValueError("no common-centroid order for %d fingers" % count)
+
+
+def dummy_faces(labels, side):
+    """Faces of one side's islands that meet a dummy, the section ends included."""
+    padded = [None] + labels + [None]
+    return sum((padded[i - 1] is None) + (padded[i + 1] is None)
+               for i in range(1, len(padded) - 1) if padded[i] == side)
 
 
 def shield(y):
@@ -635,34 +643,44 @@ def sense_core(y_top, x_din, y_din):
     box("psdm", 0.0, y_p - 0.545, 2.26, y_well_top)
 
     # isolation pfets
-    y -= 0.27
-    first = wide_chain(y, [("d", "bl"), ("g", "iso", l_is), ("d", "inp", 0.5)])
-    second = wide_chain(first.end - 0.6, [("d", "blb"), ("g", "iso", l_is), ("d", "inn", 0.5)])
-    for chain, net, out in ((first, "bl", "inp"), (second, "blb", "inn")):
-        x = X_BL if net == "bl" else X_BLB
-        for name in (net, out):
-            y_net, = chain.centres(name)
-            strap(y_net, x)
-            drop(x, y_net, name)
-    y_gates = first.centres("iso", "g") + second.centres("iso", "g")
-    y_iso = first.end - 0.3
-    for side, x in ((-1, 0.85), (1, WIDTH - 0.85)):
-        edge = X_STRIP[0] if side < 0 else X_STRIP[1]
-        for y_gate in y_gates:
-            box("poly", x + 0.05 * side, y_gate - l_is / 2, edge, y_gate + l_is / 2)
-        box("poly", x - 0.075, y_gates[-1] - l_is / 2, x + 0.075, y_gates[0] + l_is / 2)
-        poly_contact(x, y_iso, horizontal=False)
-        mcon(x, y_iso, pad=False)
-    box("met1", 0.85 - 0.115, y_iso - 0.145, WIDTH - 0.85 + 0.115, y_iso + 0.145)
+    # Drawn side by side as mirror images, with the channel across the slice,
+    # so that bl to inp and blb to inn take identical routes. Stacked, they
+    # started the inp track one device above inn, which gave inp 0.2 fF more
+    # to vss.
+    y_iso = y - 0.475
+    y_diff = y_iso - 0.335
+    y_low = y_diff - 2.0
+    y_out = y_low - 0.35
+    for side, x_edge, net, out in ((1, X_BL - 0.14, "bl", "inp"), (-1, X_BLB + 0.14, "blb", "inn")):
+        x_gate = x_edge + side * 0.28
+        x_out = x_gate + side * l_is
+        x_far = x_out + side * 0.28
+        box("diff", x_edge, y_diff, x_far, y_low)
+        box("poly", x_gate, y_iso + 0.075, x_out, y_low - 0.13)
+        x_track = X_BL if side > 0 else X_BLB
+        for x, name in ((x_track, net), ((x_out + x_far) / 2, out)):
+            cuts = cut_centres(y_low, y_diff, margin=MARGIN)
+            for c in cuts:
+                licon(x, c)
+            box("li", x - 0.085, cuts[0] - 0.165, x + 0.085, cuts[-1] + 0.165)
+        drop(x_track, (y_diff + y_low) / 2, net)
+        x_mid = (x_out + x_far) / 2
+        box("li", min(x_mid, x_track) - 0.085, y_out - 0.085, max(x_mid, x_track) + 0.085, y_out + 0.085)
+        box("li", x_mid - 0.085, y_out - 0.085, x_mid + 0.085, y_low + 0.2)
+        drop(x_track, y_out, out)
+    box("poly", X_BL + 0.14, y_iso - 0.075, X_BLB - 0.14, y_iso + 0.075)
 
     # iso rides on met3 over the vdd rail, away from the latch tracks
     for x in X_ISO:
+        poly_contact(x, y_iso)
+        mcon(x, y_iso)
         via(x, y_iso)
         via2(x, y_iso)
+    box("met1", X_ISO[0] - 0.1, y_iso - 0.145, X_ISO[1] + 0.1, y_iso + 0.145)
     box("met3", X_ISO[0] - 0.165, y_iso - 0.165, X_ISO[1] + 0.165, y_iso + 0.165)
 
     # cross-coupled pfets, a dummy at each end
-    y = second.end - 0.27
+    y = y_out - 0.75
     top_half = wide_chain(y, [("d", "vdd"), ("g", "vdd", l_pa), ("d", "vdd"),
                               ("g", "ob", l_pa), ("d", "oa")])
     bottom_half = wide_chain(top_half.end - 0.27, [("d", "ob"), ("g", "oa", l_pa), ("d", "vdd"),
@@ -684,17 +702,23 @@ def sense_core(y_top, x_din, y_din):
     gate_out(y_g, X_POLY[1])
     box("li", TRACK["oa"] - 0.085, y_g - 0.085, X_POLY[1], y_g + 0.085)
     drop(TRACK["oa"], y_g, "oa")
-    for chain, x, y_rail in ((top_half, X_POLY[1], top_half.centres("vdd")[0]),
-                             (bottom_half, X_POLY[0], bottom_half.centres("vdd")[-1])):
+    # Each dummy gate is tied on both sides, so that the oa and ob tracks
+    # pass the same vdd straps.
+    for chain, y_rail, net in ((top_half, top_half.centres("vdd")[0], "ob"),
+                               (bottom_half, bottom_half.centres("vdd")[-1], "oa")):
         y_g, = chain.centres("vdd", "g")
-        gate_out(y_g, x)
-        strap(y_rail, x)
-        box("li", x - 0.085, min(y_g, y_rail), x + 0.085, max(y_g, y_rail))
+        y_signal, = chain.centres(net, "g")
+        for x in X_POLY:
+            gate_out(y_g, x)
+            strap(y_rail, x)
+            box("li", x - 0.085, min(y_g, y_rail), x + 0.085, max(y_g, y_rail))
+        x = X_POLY[0] if net == "ob" else X_POLY[1]
+        box("npc", x - 0.185, min(y_g, y_signal) - 0.185, x + 0.185, max(y_g, y_signal) + 0.185)
 
     # reset pfets, two narrow strips under the xa and xb tracks
     y = bottom_half.end - 0.27
     resets = []
-    for x_centre, near, far in ((TRACK["xa"], "xa", "ob"), (TRACK["xb"], "xb", "oa")):
+    for x_centre, near, far in ((TRACK["xb"], "xb", "ob"), (TRACK["xa"], "xa", "oa")):
         chain = Chain(y, x_centre - w_ro / 2, w_ro, [
             ("d", near), ("g", "sae", l_ro), ("d", "vdd"), ("g", "sae", l_ro), ("d", far)])
         resets.append(chain)
@@ -749,6 +773,7 @@ def sense_pairs(y_top):
     y = tap_row(y_top) - 0.27
     y_implant = y + 0.145
     y_tails = []
+    y_tops = []
 
     # One finger an island, every island drawn alike and fenced by vss
     # shields, so that each A finger extracts as the mirror image of a B
@@ -781,6 +806,7 @@ def sense_pairs(y_top):
     def input_island(y, label):
         drain, gate = {"A": ("xa", "inp"), "B": ("xb", "inn")}[label]
         chain = wide_chain(y, [("d", drain), ("g", gate, l_ia), ("d", "tail")])
+        y_tops.append(y)
         y_net, = chain.centres(drain)
         strap(y_net, TRACK[drain])
         drop(TRACK[drain], y_net, drain)
@@ -795,7 +821,7 @@ def sense_pairs(y_top):
     # cross-coupled nfets, then the input pair
     y = dummy_island(y, l_na, "vss")
     y = section(y, l_na, centroid_slots(n_na), cross_island)
-    y = section(y, l_ia, centroid_slots(n_ia), input_island) - 0.6
+    y = section(y, l_ia, centroid_slots(n_ia, balanced=True), input_island) - 0.6
 
     # tail
     items = [("d", "vss")]
@@ -809,7 +835,9 @@ def sense_pairs(y_top):
     y_tails += chain.centres("tail")
     for y_net in chain.centres("tail"):
         mcon(X_VDD, y_net, horizontal=False)
-    box("met1", X_VDD - 0.07, min(y_tails), X_VDD + 0.07, max(y_tails))
+    # The tail line reaches over the first input gate too, so that every
+    # input gate has it above, not only the lower five.
+    box("met1", X_VDD - 0.07, min(y_tails), X_VDD + 0.07, max(y_tops))
     y_gates = chain.centres("sae", "g")
     y_contact = y + 0.3
     for side, x in ((-1, 0.85), (1, WIDTH - 0.85)):
@@ -890,62 +918,75 @@ def iso_jogs(chains):
 
 
 def sense_logic(y_top):
-    """Logic nfets under the last substrate tap row, then the pfets in a well."""
+    """Buffer nfets, the pfets in a well, then the other nfets over a tap row."""
     w = {key: SENSE_AMP[key][0] for key in ("bn", "bp", "sn", "sp", "in", "ip", "ie", "on", "op")}
     y = y_top - 0.27
     y_implant = y + 0.145
 
-    # The isolation control sits next to the output stage, so that iso_n
-    # needs no met2 track and sae can take its place.
-    nfets = [
-        (w["bn"], [("d", "sa"), ("g", "oa"), ("d", "vss"), ("g", "ob"), ("d", "sb")]),
-        (w["sn"], [("d", "vss"), ("g", "sb"), ("d", "q"), ("g", "qb"), ("d", "vss"),
-                   ("g", "q"), ("d", "qb"), ("g", "sa"), ("d", "vss")]),
-        (w["in"], [("d", "iso_s"), ("g", "sa"), ("d", "iso_n"), ("g", "sb"), ("d", "iso_s"),
-                   ("g", "sae"), ("d", "vss"), ("g", "iso_n"), ("d", "iso")]),
-        (w["on"], [("d", "vss"), ("g", "qb"), ("d", "dout")]),
-    ]
-    pfets = [
-        (w["op"], [("d", "dout"), ("g", "qb"), ("d", "vdd")]),
-        (w["ip"], [("d", "iso_n"), ("g", "sb"), ("d", "iso_m"), ("g", "sa"), ("d", "vdd"),
-                   ("g", "iso_n"), ("d", "iso")]),
-        (w["ie"], [("d", "iso_n"), ("g", "sae"), ("d", "vdd")]),
-        (w["bp"], [("d", "sa"), ("g", "oa"), ("d", "vdd"), ("g", "ob"), ("d", "sb")]),
-        (w["sp"], [("d", "q"), ("g", "sb"), ("d", "sq"), ("g", "qb"), ("d", "vdd"),
-                   ("g", "q"), ("d", "sqb"), ("g", "sa"), ("d", "qb")]),
-    ]
-    chains = []
-    for width, items in nfets:
-        chains.append(logic_chain(y, width, items))
-        y = chains[-1].end - 0.27
-    y_well = chains[-1].end - 0.34
+    # The two buffers sit next to the latch, on either side of the well
+    # edge, so that oa and ob stop there and the rest of the logic sees only
+    # sa and sb. Run on past the logic, oa and ob carried 3 fF more each and
+    # a longer memory of the last decision at ss_cold.
+    buffer_n = logic_chain(y, w["bn"], [("d", "sa"), ("g", "oa"), ("d", "vss"), ("g", "ob"), ("d", "sb")])
+    y_well = buffer_n.end - 0.34
     box("nsdm", 0.0, y_well + 0.2, WIDTH, y_implant)
-    y = y_well - 0.18 - 0.1
-    for width, items in pfets:
-        chains.append(logic_chain(y, width, items))
-        y = chains[-1].end - 0.27
-    iso_jogs(chains)
-
-    # output, drains joined on li at the left
-    y_n, = chains[3].centres("dout")
-    y_p, = chains[4].centres("dout")
-    box("li", 0.3, y_n - 0.085, X_VDD, y_n + 0.085)
-    box("li", 0.3, y_p - 0.085, X_VDD, y_p + 0.085)
-    box("li", 0.3, y_p - 0.085, 0.47, y_n + 0.085)
-    label("li", "dout", 0.385, (y_n + y_p) / 2)
 
     # well tap row
-    y_tap = y
+    y_tap = y_well - 0.18
     box("tap", EDGE, y_tap - 0.41, WIDTH - EDGE, y_tap)
     for x in cut_centres(EDGE, WIDTH - EDGE, margin=0.2):
         licon(x, y_tap - 0.205)
     box("li", EDGE + 0.05, y_tap - 0.29, WIDTH - EDGE - 0.05, y_tap - 0.12)
     drop(X_VDD, y_tap - 0.205)
-    y_bottom = y_tap - 0.41 - 0.18
-    box("nwell", 0.0, y_bottom, WIDTH, y_well)
-    box("psdm", 0.0, y_tap + 0.13, WIDTH, y_well - 0.1)
-    box("nsdm", 0.0, y_bottom, WIDTH, y_tap + 0.13)
-    return y_bottom, chains
+    box("nsdm", 0.0, y_well + 0.2, WIDTH, y_tap - 0.54)
+
+    pfets = [
+        (w["bp"], [("d", "sa"), ("g", "oa"), ("d", "vdd"), ("g", "ob"), ("d", "sb")]),
+        (w["sp"], [("d", "q"), ("g", "sb"), ("d", "sq"), ("g", "qb"), ("d", "vdd"),
+                   ("g", "q"), ("d", "sqb"), ("g", "sa"), ("d", "qb")]),
+        (w["ie"], [("d", "iso_n"), ("g", "sae"), ("d", "vdd")]),
+        (w["ip"], [("d", "iso_n"), ("g", "sb"), ("d", "iso_m"), ("g", "sa"), ("d", "vdd"),
+                   ("g", "iso_n"), ("d", "iso")]),
+        (w["op"], [("d", "vdd"), ("g", "qb"), ("d", "dout")]),
+    ]
+    nfets = [
+        (w["on"], [("d", "dout"), ("g", "qb"), ("d", "vss")]),
+        (w["in"], [("d", "iso_s"), ("g", "sa"), ("d", "iso_n"), ("g", "sb"), ("d", "iso_s"),
+                   ("g", "sae"), ("d", "vss"), ("g", "iso_n"), ("d", "iso")]),
+        (w["sn"], [("d", "vss"), ("g", "sb"), ("d", "q"), ("g", "qb"), ("d", "vss"),
+                   ("g", "q"), ("d", "qb"), ("g", "sa"), ("d", "vss")]),
+    ]
+    chains = [buffer_n]
+    y = y_tap - 0.41 - 0.27
+    for width, items in pfets:
+        chains.append(logic_chain(y, width, items))
+        y = chains[-1].end - 0.27
+
+    # sae goes on down the right inner track past both buffers, so that the
+    # oa and ob gate polys each cross one sae track. sae rises as the latch
+    # starts, and 0.1 fF more on ob than on oa moved the threshold by 4 mV.
+    note("sae", X_SAE[1], chains[1].end - 0.3)
+    y_well_bottom = chains[-1].end - 0.28
+    box("nwell", 0.0, y_well_bottom, WIDTH, y_well)
+    box("psdm", 0.0, y_tap - 0.54, WIDTH, y_well_bottom + 0.1)
+    output_p = chains[-1]
+    y = y_well_bottom - 0.34
+    for width, items in nfets:
+        chains.append(logic_chain(y, width, items))
+        y = chains[-1].end - 0.27
+    output_n = chains[len(pfets) + 1]
+    iso_jogs(chains)
+    y_bottom = tap_row(chains[-1].end - 0.27)
+    box("nsdm", 0.0, chains[-1].end - 0.145, WIDTH, y_well_bottom - 0.2)
+
+    # output, drains joined on li at the left
+    y_n, = output_n.centres("dout")
+    y_p, = output_p.centres("dout")
+    box("li", 0.3, y_n - 0.085, X_VDD, y_n + 0.085)
+    box("li", 0.3, y_p - 0.085, X_VDD, y_p + 0.085)
+    box("li", 0.3, y_n - 0.085, 0.47, y_p + 0.085)
+    label("li", "dout", 0.385, (y_n + y_p) / 2)
+    return y_bottom - 0.125, chains
 
 
 
@@ -974,9 +1015,7 @@ def column():
     for left, right in mirrored():
         ys = REACH[left] + REACH[right]
         for key in (left, right):
-            # inp starts one isolation chain above inn, past the blb contact
-            upper = max(REACH[key]) if key[0] in ("inp", "inn") else max(ys)
-            REACH[key] = [min(ys), upper]
+            REACH[key] = [min(ys), max(ys)]
     for (net, x), ys in REACH.items():
         box("met2", x - 0.07, min(ys), x + 0.07, max(ys))
 

@@ -51,6 +51,15 @@ read: $(COSIM_LIBRARY)
 	signoff sim signoff/sram16x16.toml read --corner tt --out build/signoff/read
 
 # ------------------------------------------------------------------------------
+# Minimum high phase
+# ------------------------------------------------------------------------------
+# The read program at the shortest clock high phase, at ss_cold, outside CI.
+.PHONY: high-phase
+
+high-phase: $(COSIM_LIBRARY)
+	signoff sim benches/high_phase.toml high_phase --corner ss_cold --out build/signoff/high_phase
+
+# ------------------------------------------------------------------------------
 # Column slice layout
 # ------------------------------------------------------------------------------
 # The GDS is built, never committed. doc/column_layout.png is committed and

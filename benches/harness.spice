@@ -4,7 +4,7 @@
 * program selects the test: 0 patterns, 1 corners, 2 read.
 * supply is the high level of the bridges and follows the deck's vdd.
 * skew is the sequencer's stated output skew, by which the read program
-* delays the address pins against wl_en in its last steps.
+* delays address, data, we and speed against wl_en in its last steps.
 
 .subckt harness clk
 + a0 a1 a2 a3
@@ -99,39 +99,115 @@ Adriver
 +  skew_digital] driver
 
 * ------------------------------------------------------------------------------
-* Address skew
+* Output skew
 * ------------------------------------------------------------------------------
 * A digital delay in the bench alone, selected by the driver while the
-* sequencer idles, so that the pins move only with the latched address.
+* sequencer idles, so that the registered outputs move only with a new
+* command. pre_n and wl_en are never delayed.
 .model skew_delay d_buffer(rise_delay={skew} fall_delay={skew})
 .model skew_and d_and(rise_delay=1p fall_delay=1p)
 .model skew_or d_or(rise_delay=1p fall_delay=1p)
-Alate0 a_digital0 a_late0 skew_delay
-Alate1 a_digital1 a_late1 skew_delay
-Alate2 a_digital2 a_late2 skew_delay
-Alate3 a_digital3 a_late3 skew_delay
-Anow0  [a_digital0 ~skew_digital] a_now0  skew_and
-Anow1  [a_digital1 ~skew_digital] a_now1  skew_and
-Anow2  [a_digital2 ~skew_digital] a_now2  skew_and
-Anow3  [a_digital3 ~skew_digital] a_now3  skew_and
-Aslow0 [a_late0 skew_digital]     a_slow0 skew_and
-Aslow1 [a_late1 skew_digital]     a_slow1 skew_and
-Aslow2 [a_late2 skew_digital]     a_slow2 skew_and
-Aslow3 [a_late3 skew_digital]     a_slow3 skew_and
-Apin0  [a_now0 a_slow0]           a_pin0  skew_or
-Apin1  [a_now1 a_slow1]           a_pin1  skew_or
-Apin2  [a_now2 a_slow2]           a_pin2  skew_or
-Apin3  [a_now3 a_slow3]           a_pin3  skew_or
+Aa0_late    a_digital0                    a_late0    skew_delay
+Aa1_late    a_digital1                    a_late1    skew_delay
+Aa2_late    a_digital2                    a_late2    skew_delay
+Aa3_late    a_digital3                    a_late3    skew_delay
+Ad0_late    d_digital0                    d_late0    skew_delay
+Ad1_late    d_digital1                    d_late1    skew_delay
+Ad2_late    d_digital2                    d_late2    skew_delay
+Ad3_late    d_digital3                    d_late3    skew_delay
+Ad4_late    d_digital4                    d_late4    skew_delay
+Ad5_late    d_digital5                    d_late5    skew_delay
+Ad6_late    d_digital6                    d_late6    skew_delay
+Ad7_late    d_digital7                    d_late7    skew_delay
+Ad8_late    d_digital8                    d_late8    skew_delay
+Ad9_late    d_digital9                    d_late9    skew_delay
+Ad10_late   d_digital10                   d_late10   skew_delay
+Ad11_late   d_digital11                   d_late11   skew_delay
+Ad12_late   d_digital12                   d_late12   skew_delay
+Ad13_late   d_digital13                   d_late13   skew_delay
+Ad14_late   d_digital14                   d_late14   skew_delay
+Ad15_late   d_digital15                   d_late15   skew_delay
+Awe_late    we_digital                    we_late    skew_delay
+Aspeed_late speed_digital                 speed_late skew_delay
+
+Aa0_now     [a_digital0 ~skew_digital]    a_now0     skew_and
+Aa1_now     [a_digital1 ~skew_digital]    a_now1     skew_and
+Aa2_now     [a_digital2 ~skew_digital]    a_now2     skew_and
+Aa3_now     [a_digital3 ~skew_digital]    a_now3     skew_and
+Ad0_now     [d_digital0 ~skew_digital]    d_now0     skew_and
+Ad1_now     [d_digital1 ~skew_digital]    d_now1     skew_and
+Ad2_now     [d_digital2 ~skew_digital]    d_now2     skew_and
+Ad3_now     [d_digital3 ~skew_digital]    d_now3     skew_and
+Ad4_now     [d_digital4 ~skew_digital]    d_now4     skew_and
+Ad5_now     [d_digital5 ~skew_digital]    d_now5     skew_and
+Ad6_now     [d_digital6 ~skew_digital]    d_now6     skew_and
+Ad7_now     [d_digital7 ~skew_digital]    d_now7     skew_and
+Ad8_now     [d_digital8 ~skew_digital]    d_now8     skew_and
+Ad9_now     [d_digital9 ~skew_digital]    d_now9     skew_and
+Ad10_now    [d_digital10 ~skew_digital]   d_now10    skew_and
+Ad11_now    [d_digital11 ~skew_digital]   d_now11    skew_and
+Ad12_now    [d_digital12 ~skew_digital]   d_now12    skew_and
+Ad13_now    [d_digital13 ~skew_digital]   d_now13    skew_and
+Ad14_now    [d_digital14 ~skew_digital]   d_now14    skew_and
+Ad15_now    [d_digital15 ~skew_digital]   d_now15    skew_and
+Awe_now     [we_digital ~skew_digital]    we_now     skew_and
+Aspeed_now  [speed_digital ~skew_digital] speed_now  skew_and
+
+Aa0_slow    [a_late0 skew_digital]        a_slow0    skew_and
+Aa1_slow    [a_late1 skew_digital]        a_slow1    skew_and
+Aa2_slow    [a_late2 skew_digital]        a_slow2    skew_and
+Aa3_slow    [a_late3 skew_digital]        a_slow3    skew_and
+Ad0_slow    [d_late0 skew_digital]        d_slow0    skew_and
+Ad1_slow    [d_late1 skew_digital]        d_slow1    skew_and
+Ad2_slow    [d_late2 skew_digital]        d_slow2    skew_and
+Ad3_slow    [d_late3 skew_digital]        d_slow3    skew_and
+Ad4_slow    [d_late4 skew_digital]        d_slow4    skew_and
+Ad5_slow    [d_late5 skew_digital]        d_slow5    skew_and
+Ad6_slow    [d_late6 skew_digital]        d_slow6    skew_and
+Ad7_slow    [d_late7 skew_digital]        d_slow7    skew_and
+Ad8_slow    [d_late8 skew_digital]        d_slow8    skew_and
+Ad9_slow    [d_late9 skew_digital]        d_slow9    skew_and
+Ad10_slow   [d_late10 skew_digital]       d_slow10   skew_and
+Ad11_slow   [d_late11 skew_digital]       d_slow11   skew_and
+Ad12_slow   [d_late12 skew_digital]       d_slow12   skew_and
+Ad13_slow   [d_late13 skew_digital]       d_slow13   skew_and
+Ad14_slow   [d_late14 skew_digital]       d_slow14   skew_and
+Ad15_slow   [d_late15 skew_digital]       d_slow15   skew_and
+Awe_slow    [we_late skew_digital]        we_slow    skew_and
+Aspeed_slow [speed_late skew_digital]     speed_slow skew_and
+
+Aa0_pin     [a_now0 a_slow0]              a_pin0     skew_or
+Aa1_pin     [a_now1 a_slow1]              a_pin1     skew_or
+Aa2_pin     [a_now2 a_slow2]              a_pin2     skew_or
+Aa3_pin     [a_now3 a_slow3]              a_pin3     skew_or
+Ad0_pin     [d_now0 d_slow0]              d_pin0     skew_or
+Ad1_pin     [d_now1 d_slow1]              d_pin1     skew_or
+Ad2_pin     [d_now2 d_slow2]              d_pin2     skew_or
+Ad3_pin     [d_now3 d_slow3]              d_pin3     skew_or
+Ad4_pin     [d_now4 d_slow4]              d_pin4     skew_or
+Ad5_pin     [d_now5 d_slow5]              d_pin5     skew_or
+Ad6_pin     [d_now6 d_slow6]              d_pin6     skew_or
+Ad7_pin     [d_now7 d_slow7]              d_pin7     skew_or
+Ad8_pin     [d_now8 d_slow8]              d_pin8     skew_or
+Ad9_pin     [d_now9 d_slow9]              d_pin9     skew_or
+Ad10_pin    [d_now10 d_slow10]            d_pin10    skew_or
+Ad11_pin    [d_now11 d_slow11]            d_pin11    skew_or
+Ad12_pin    [d_now12 d_slow12]            d_pin12    skew_or
+Ad13_pin    [d_now13 d_slow13]            d_pin13    skew_or
+Ad14_pin    [d_now14 d_slow14]            d_pin14    skew_or
+Ad15_pin    [d_now15 d_slow15]            d_pin15    skew_or
+Awe_pin     [we_now we_slow]              we_pin     skew_or
+Aspeed_pin  [speed_now speed_slow]        speed_pin  skew_or
 
 * ------------------------------------------------------------------------------
 * Macro inputs
 * ------------------------------------------------------------------------------
 Aout [a_pin0 a_pin1 a_pin2 a_pin3
-+     d_digital0  d_digital1  d_digital2  d_digital3
-+     d_digital4  d_digital5  d_digital6  d_digital7
-+     d_digital8  d_digital9  d_digital10 d_digital11
-+     d_digital12 d_digital13 d_digital14 d_digital15
-+     we_digital speed_digital pre_n_digital wl_en_digital done_digital
++     d_pin0  d_pin1  d_pin2  d_pin3
++     d_pin4  d_pin5  d_pin6  d_pin7
++     d_pin8  d_pin9  d_pin10 d_pin11
++     d_pin12 d_pin13 d_pin14 d_pin15
++     we_pin speed_pin pre_n_digital wl_en_digital done_digital
 +     skew_digital]
 + [a_ramp0 a_ramp1 a_ramp2 a_ramp3
 +  d_ramp0  d_ramp1  d_ramp2  d_ramp3

@@ -10,10 +10,14 @@ Pattern test of the macro with the co-simulated sequencer
 * ------------------------------------------------------------------------------
 * Supplies and clock
 * ------------------------------------------------------------------------------
-* The macro has its own supply, so that its charge excludes the bench.
+* The macro has its own supply, so that its charge excludes the bench. The
+* clock is near the macro's minimum cycle at ss_cold, so that a late sense
+* enable or a slow reset of it fails the bench.
+.param period = 5n
+.param high   = 2.4n
 Vmacro vmacro 0 {vdd}
 Vbench vbench 0 {vdd}
-Vclock clock_source 0 PULSE(0 {vdd} 5n 100p 100p 4.9n 10n)
+Vclock clock_source 0 PULSE(0 {vdd} 5n 100p 100p {high - 100p} {period})
 Rclock clock_source clock 100
 
 * ------------------------------------------------------------------------------
@@ -31,7 +35,12 @@ Xmacro a0 a1 a2 a3
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 + vmacro 0 sram16x16
 
-.tran 20p 1475n 0 100p
+* Bypass slows the operating point about threefold and saves about a
+* quarter of every cycle, which pays in a run this long.
+.options bypass=1
+
+* 144 steps, with one edge to start and two to latch and check the last
+.tran 20p {5n + 147*period} 0 100p
 
 .control
 save v(done)

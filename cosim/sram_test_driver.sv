@@ -24,6 +24,13 @@ module sram_test_driver (
     localparam logic [15:0] READ_WORD        = 16'h5AA5;
     localparam logic [15:0] SKEW_WORD        = 16'h3C3C;
 
+    localparam logic        WRITE            = 1'b1;
+    localparam logic        READ             = 1'b0;
+    localparam logic        FAST             = 1'b1;
+    localparam logic        ROBUST           = 1'b0;
+    localparam logic        SKEWED           = 1'b1;
+    localparam logic        ON_TIME          = 1'b0;
+
     // -------------------------------------------------------------------------
     // Test programs
     // -------------------------------------------------------------------------
@@ -68,29 +75,51 @@ module sram_test_driver (
         return command;
     endfunction
 
-    // Writes at addresses 0 and 15, then reads 0, 15, 0, 15 in fast mode and
-    // again in robust mode, so that consecutive reads differ in every address
-    // and data bit. After one idle step the bench delays the address pins
-    // against wl_en (skew), writes addresses 2 and 0, which differ in a1
-    // only, and reads both back in fast mode.
+    function automatic command_t access(input logic        write,
+                                        input logic        fast,
+                                        input logic        skewed,
+                                        input logic [3:0]  address,
+                                        input logic [15:0] word);
+        command_t command;
+        command.last  = 1'b0;
+        command.en    = 1'b1;
+        command.skew  = skewed;
+        command.we    = write;
+        command.speed = fast;
+        command.addr  = address;
+        command.data  = write ? word : ~word;
+        return command;
+    endfunction
+
+    // Addresses 0 and 15 and their words differ in every bit, so that a read
+    // of one after the other is timed. Steps 2, 11, 15 and 17 read right after
+    // a write of another address with the inverse word, so that in every
+    // column the bitline that the write pulled low is the one that the read
+    // must keep high. After the idle step 12 the bench delays address, data,
+    // we and speed against wl_en (skew). Rows 0 and 2 differ in a1 only.
     function automatic command_t read_command(input logic [7:0] step);
         command_t command;
-        command.en    = (step != 8'd10);
-        command.skew  = (step > 8'd10);
-        command.last  = (step == 8'd14);
-        if (step < 8'd10) begin
-            command.addr  = step[0] ? 4'd15 : 4'd0;
-            command.we    = (step < 8'd2);
-            command.speed = (step >= 8'd2) && (step < 8'd6);
-            command.data  = step[0] ? ~READ_WORD : READ_WORD;
-        end else begin
-            command.addr  = step[0] ? 4'd2 : 4'd0;
-            command.we    = (step < 8'd13);
-            command.speed = 1'b1;
-            command.data  = step[0] ? SKEW_WORD : ~SKEW_WORD;
-        end
-        if (!command.we)
-            command.data = ~command.data;
+        case (step)
+            8'd0:    command = access(WRITE, ROBUST, ON_TIME, 4'd0,  READ_WORD);
+            8'd1:    command = access(WRITE, ROBUST, ON_TIME, 4'd15, ~READ_WORD);
+            8'd2:    command = access(READ , FAST  , ON_TIME, 4'd0,  READ_WORD);
+            8'd3:    command = access(READ , FAST  , ON_TIME, 4'd15, ~READ_WORD);
+            8'd4:    command = access(READ , FAST  , ON_TIME, 4'd0,  READ_WORD);
+            8'd5:    command = access(READ , FAST  , ON_TIME, 4'd15, ~READ_WORD);
+            8'd6:    command = access(READ , ROBUST, ON_TIME, 4'd0,  READ_WORD);
+            8'd7:    command = access(READ , ROBUST, ON_TIME, 4'd15, ~READ_WORD);
+            8'd8:    command = access(READ , ROBUST, ON_TIME, 4'd0,  READ_WORD);
+            8'd9:    command = access(READ , ROBUST, ON_TIME, 4'd15, ~READ_WORD);
+            8'd10:   command = access(WRITE, ROBUST, ON_TIME, 4'd15, ~READ_WORD);
+            8'd11:   command = access(READ , ROBUST, ON_TIME, 4'd0,  READ_WORD);
+            8'd12:   command = '0;
+            8'd13:   command = access(WRITE, FAST  , SKEWED , 4'd2,  SKEW_WORD);
+            8'd14:   command = access(WRITE, FAST  , SKEWED , 4'd0,  ~SKEW_WORD);
+            8'd15:   command = access(READ , FAST  , SKEWED , 4'd2,  SKEW_WORD);
+            8'd16:   command = access(WRITE, ROBUST, SKEWED , 4'd2,  SKEW_WORD);
+            default: command = access(READ , ROBUST, SKEWED , 4'd0,  ~SKEW_WORD);
+        endcase
+        command.last = (step == 8'd17);
         return command;
     endfunction
 

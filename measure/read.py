@@ -129,35 +129,45 @@ def energy(wave, vdd, cycle):
 # Figures
 # ------------------------------------------------------------------------------
 def measure(wave, vdd):
-    memory, results = {}, {True: [], False: []}
+    memory, results, previous = {}, {True: [], False: []}, None
     for cycle in cycles(wave, vdd):
+        follows_write = (previous is not None and previous["write"]
+                         and cycle["start"] - previous["start"] < 1.5 * cycle["period"])
+        previous = cycle
         if cycle["write"]:
             memory[cycle["address"]] = cycle["data"]
-            continue
-        if cycle["skew"]:
             continue
         if cycle["address"] not in memory:
             raise MeasureError(f"the read at {cycle['start'] * 1e9:.2f} ns is of an address never written")
         sense, least = split(wave, vdd, cycle, memory[cycle["address"]])
-        edges = access(wave, vdd, cycle)
-        row = wordline(wave, vdd, cycle, cycle["address"])
-        if row is None:
-            raise MeasureError(f"wordline {cycle['address']} never opens in the read at {cycle['start'] * 1e9:.2f} ns")
-        results[cycle["fast"]].append({"split": least, "edges": edges, "sense": sense, "row": row,
-                                       "energy": energy(wave, vdd, cycle)})
+        read = {"split": least, "sense": sense, "skew": cycle["skew"], "follows_write": follows_write}
+        if not cycle["skew"]:
+            row = wordline(wave, vdd, cycle, cycle["address"])
+            if row is None:
+                raise MeasureError(f"wordline {cycle['address']} never opens in the read at {cycle['start'] * 1e9:.2f} ns")
+            read.update(edges=access(wave, vdd, cycle), row=row, energy=energy(wave, vdd, cycle))
+        results[cycle["fast"]].append(read)
+
+    # Skewed reads count in the splits only, because their address edge is
+    # late by design and their data and address change in part.
     figures = {}
     for fast, mode in ((True, "fast"), (False, "robust")):
         reads = results[fast]
-        timed = [read for read in reads if read["edges"]]
+        plain = [read for read in reads if not read["skew"]]
+        timed = [read for read in plain if read["edges"]]
+        following = [read for read in reads if read["follows_write"]]
         if not timed:
             raise MeasureError(f"no {mode} read changes every address and output bit")
+        if not following:
+            raise MeasureError(f"no {mode} read comes right after a write")
         figures[f"split_{mode}_mv"] = 1e3 * min(read["split"] for read in reads)
+        figures[f"split_{mode}_after_write_mv"] = 1e3 * min(read["split"] for read in following)
         figures[f"access_{mode}_ns"] = 1e9 * max(read["edges"][1] - read["edges"][0] for read in timed)
         figures[f"wordline_{mode}_ns"] = 1e9 * max(read["row"] - read["edges"][0] for read in timed)
-        figures[f"sae_after_wordline_{mode}_ns"] = 1e9 * min(read["sense"] - read["row"] for read in reads)
+        figures[f"sae_after_wordline_{mode}_ns"] = 1e9 * min(read["sense"] - read["row"] for read in plain)
         figures[f"reads_{mode}"] = len(reads)
     figures["split_ratio"] = figures["split_robust_mv"] / figures["split_fast_mv"]
-    figures["energy_fast_pj"] = 1e12 * float(np.mean([read["energy"] for read in results[True]]))
+    figures["energy_fast_pj"] = 1e12 * float(np.mean([read["energy"] for read in results[True] if not read["skew"]]))
     return figures
 
 

@@ -40,7 +40,7 @@ def result_lines(log):
 
 
 # Clean array
-@pytest.mark.parametrize("program, bits", [(0, 1536), (1, 1024), (2, 128)])
+@pytest.mark.parametrize("program, bits", [(0, 1536), (1, 1024), (2, 144)])
 def test_clean_array_reads_back(tmp_path, program, bits):
     lines, results = run_bench(tmp_path, PROGRAM=program)
     skew = ["skew_bit_errors = 0", "skew_bits_checked = 32"] if program == 2 else []
@@ -51,14 +51,14 @@ def test_clean_array_reads_back(tmp_path, program, bits):
 # Planted stuck cells
 # Counts by hand: word 5 holds AAAA (checkerboard), 5555 (inverse) and 0020
 # (walking one), and each word is read twice. Word 0 of the read program
-# holds 5AA5 and is read four times.
+# holds 5AA5 and is read five times on time.
 @pytest.mark.parametrize("program, address, bit, value, errors", [
     (0, 5, 3, 0, 2),
     (0, 5, 3, 1, 4),
     (0, 5, 5, 0, 4),
     (1, 5, 3, 0, 2),
     (1, 5, 5, 1, 2),
-    (2, 0, 0, 0, 4),
+    (2, 0, 0, 0, 5),
     (2, 0, 1, 0, 0),
 ])
 def test_stuck_cell_count(tmp_path, program, address, bit, value, errors):
@@ -74,7 +74,7 @@ def test_floating_dout_is_all_errors(tmp_path):
     assert results["bit_errors"] == 1536
 
 
-@pytest.mark.parametrize("program, bits", [(0, 1536), (2, 128)])
+@pytest.mark.parametrize("program, bits", [(0, 1536), (2, 144)])
 def test_echoed_din_is_all_errors(tmp_path, program, bits):
     _, results = run_bench(tmp_path, PROGRAM=program, ECHO_DIN=1)
     assert results["bits_checked"] == bits
@@ -109,3 +109,13 @@ def test_skew_section_counts_apart(tmp_path):
     assert results["bit_errors"] == 0
     assert results["skew_bit_errors"] == 1
     assert results["skew_bits_checked"] == 32
+
+
+# Reads right after a write
+# A RAM that returns the data of the write before it fails every bit of the
+# four reads that follow a write, two on time and two under skew, because
+# each of those writes carries the inverse of the word read next.
+def test_read_after_write_returns_the_write_data(tmp_path):
+    _, results = run_bench(tmp_path, PROGRAM=2, ECHO_WRITE=1)
+    assert results["bit_errors"] == 32
+    assert results["skew_bit_errors"] == 32

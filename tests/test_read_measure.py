@@ -19,9 +19,10 @@ PERIOD = 10e-9
 FIRST = 5e-9
 WORDS = {0: 0x5AA5, 15: 0xA55A}
 
-# write 0, write 15, fast reads 0 and 15, robust reads 0 and 15
-PROGRAM = [(True, True, 0), (True, True, 15), (False, True, 0), (False, True, 15),
-           (False, False, 0), (False, False, 15)]
+# (write, fast, address, skewed): write 0, write 15, fast reads 0 and 15,
+# write 15, robust reads 0 and 15
+PROGRAM = [(True, True, 0, False), (True, True, 15, False), (False, True, 0, False), (False, True, 15, False),
+           (True, False, 15, False), (False, False, 0, False), (False, False, 15, False)]
 
 
 # ------------------------------------------------------------------------------
@@ -42,10 +43,15 @@ class Trace:
         return np.interp(grid, times, levels)
 
 
-def run(sense=(1.0e-9, 1.5e-9), output=(1.7e-9, 2.4e-9), slopes=None, swap_column=None, sense_edge=1):
-    """Waveforms of PROGRAM. slopes maps (cycle, column) to the falling side's slope in V/s."""
-    slopes = slopes or {}
-    grid = np.arange(0, FIRST + PERIOD * len(PROGRAM) + 2e-9, STEP)
+def run(sense=(1.0e-9, 1.5e-9), output=(1.7e-9, 2.4e-9), slopes=None, swap_column=None, sense_edge=1,
+        program=PROGRAM, late=None):
+    """Waveforms of program, where None is an idle cycle.
+
+    slopes maps (cycle, column) to the falling side's slope in V/s, and late
+    maps a cycle to its output delay and the length of its supply pulse.
+    """
+    slopes, late = slopes or {}, late or {}
+    grid = np.arange(0, FIRST + PERIOD * len(program) + 2e-9, STEP)
     traces = {name: Trace() for name in ["v(wl_en)", "v(we)", "v(speed)", "v(xharness.skew_ramp)"]}
     traces["v(xmacro.sae)"] = Trace(VDD if sense_edge < 0 else 0)
     for pin in ("a", "d", "q", "xmacro.wl"):
@@ -53,18 +59,22 @@ def run(sense=(1.0e-9, 1.5e-9), output=(1.7e-9, 2.4e-9), slopes=None, swap_colum
     for pin in ("xmacro.bl", "xmacro.blb"):
         traces.update({f"v({pin}{bit})": Trace(VDD) for bit in range(16)})
     current = np.zeros_like(grid)
-    for number, (write, fast, address) in enumerate(PROGRAM):
+    for number, command in enumerate(program):
+        if command is None:
+            continue
+        write, fast, address, skewed = command
         start = FIRST + number * PERIOD
         traces["v(wl_en)"].move(start, VDD)
         traces["v(wl_en)"].move(start + 5e-9, 0)
         traces["v(we)"].move(start, VDD * write)
         traces["v(speed)"].move(start, VDD * fast)
+        traces["v(xharness.skew_ramp)"].move(start - 2e-9, VDD * skewed)
         data = WORDS[address] if write else ~WORDS[address] & 0xFFFF
         for bit in range(4):
             traces[f"v(a{bit})"].move(start + 0.2e-9, VDD * (address >> bit & 1))
         for bit in range(16):
             traces[f"v(d{bit})"].move(start + 0.2e-9, VDD * (data >> bit & 1))
-        current -= 1e-3 * ((grid >= start) & (grid < start + 1e-9))
+        current -= 1e-3 * ((grid >= start) & (grid < start + late.get(number, (0, 1e-9))[1]))
         if write:
             continue
         mode = 0 if fast else 1
@@ -81,7 +91,7 @@ def run(sense=(1.0e-9, 1.5e-9), output=(1.7e-9, 2.4e-9), slopes=None, swap_colum
             trace = traces[f"v(xmacro.{low}{bit})"]
             trace.move(start + 2.75e-9, VDD - slope * 4.5e-9, ramp=4.5e-9)
             trace.move(start + 5.5e-9, VDD, ramp=STEP)
-            traces[f"v(q{bit})"].move(start + output[mode], VDD * (word >> bit & 1))
+            traces[f"v(q{bit})"].move(start + late.get(number, (output[mode],))[0], VDD * (word >> bit & 1))
     wave = {name: trace.on(grid) for name, trace in traces.items()}
     wave["i(vmacro)"] = current
     wave["time"] = grid
@@ -106,12 +116,41 @@ def test_known_answers():
     assert figures["energy_fast_pj"] == pytest.approx(1.8, rel=0.01)
     assert figures["wordline_fast_ns"] == pytest.approx(0.4, abs=2e-3)
     assert figures["sae_after_wordline_fast_ns"] == pytest.approx(0.4, abs=2e-3)
+    assert figures["split_fast_after_write_mv"] == pytest.approx(100, abs=0.5)
+    assert figures["split_robust_after_write_mv"] == pytest.approx(200, abs=0.5)
     assert figures["reads_fast"] == 2 and figures["reads_robust"] == 2
 
 
-@pytest.mark.parametrize("slopes", [{(2, 3): 0.1e9, (3, 7): 0.12e9}, {(2, 3): 0.12e9, (3, 7): 0.1e9}])
-def test_least_split_in_either_order(slopes):
-    assert read.measure(run(slopes=slopes), VDD)["split_fast_mv"] == pytest.approx(50, abs=0.5)
+# Cycle 2 follows a write and cycle 3 does not.
+@pytest.mark.parametrize("slopes, after_write", [({(2, 3): 0.1e9, (3, 7): 0.12e9}, 50),
+                                                 ({(2, 3): 0.12e9, (3, 7): 0.1e9}, 60)])
+def test_least_split_in_either_order(slopes, after_write):
+    figures = read.measure(run(slopes=slopes), VDD)
+    assert figures["split_fast_mv"] == pytest.approx(50, abs=0.5)
+    assert figures["split_fast_after_write_mv"] == pytest.approx(after_write, abs=0.5)
+
+
+def test_least_robust_split_after_a_write_is_taken():
+    figures = read.measure(run(slopes={(5, 9): 0.15e9}), VDD)
+    assert figures["split_robust_mv"] == pytest.approx(150, abs=0.5)
+    assert figures["split_robust_after_write_mv"] == pytest.approx(150, abs=0.5)
+
+
+def test_read_after_an_idle_cycle_does_not_follow_the_write():
+    program = PROGRAM[:5] + [None] + PROGRAM[5:]
+    with pytest.raises(read.MeasureError, match="robust read comes right after a write"):
+        read.measure(run(program=program), VDD)
+
+
+# A skewed fast read of 0 after a write of 15: in the split, not in access or energy.
+def test_skewed_read_counts_in_the_split_only():
+    program = PROGRAM + [(True, True, 15, True), (False, True, 0, True)]
+    figures = read.measure(run(program=program, slopes={(8, 2): 0.08e9}, late={8: (3.5e-9, 3e-9)}), VDD)
+    assert figures["split_fast_mv"] == pytest.approx(40, abs=0.5)
+    assert figures["split_fast_after_write_mv"] == pytest.approx(40, abs=0.5)
+    assert figures["access_fast_ns"] == pytest.approx(1.5, abs=2e-3)
+    assert figures["energy_fast_pj"] == pytest.approx(1.8, rel=0.01)
+    assert figures["reads_fast"] == 3
 
 
 def test_split_against_the_data_is_negative():

@@ -4,9 +4,11 @@
 
 // A stuck cell is planted by overriding STUCK_ADDRESS (-1 leaves every cell
 // healthy), STUCK_BIT and STUCK_VALUE from the test. ECHO_DIN returns the
-// latched input data in place of the stored word.
+// latched input data in place of the stored word, and ECHO_WRITE returns the
+// data of a write in the read right after it.
 module cosim_ram_model #(
     parameter bit   ECHO_DIN      = 1'b0,
+    parameter bit   ECHO_WRITE    = 1'b0,
     parameter int   STUCK_ADDRESS = -1,
     parameter int   STUCK_BIT     = 0,
     parameter logic STUCK_VALUE   = 1'b0
@@ -19,14 +21,20 @@ module cosim_ram_model #(
 );
 
     logic [15:0] memory [16];
+    logic        wrote    = 1'b0;
+    logic [15:0] written;
 
     // The access completes at the close of the window, while the latched
     // address and data are still stable.
     always @(negedge wl_en) begin
         if (we_q)
             memory[addr_q] = din_q;
+        else if (ECHO_WRITE && wrote)
+            dout = written;
         else
             dout = ECHO_DIN ? din_q : memory[addr_q];
+        wrote   = we_q;
+        written = din_q;
         if (int'(addr_q) == STUCK_ADDRESS) begin
             memory[addr_q][STUCK_BIT] = STUCK_VALUE;
             if (!we_q)

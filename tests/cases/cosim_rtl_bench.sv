@@ -8,6 +8,7 @@ module cosim_rtl_bench #(
     parameter logic [1:0] PROGRAM       = 2'd0,
     parameter bit         DRIVE_DOUT    = 1'b1,
     parameter bit         ECHO_DIN      = 1'b0,
+    parameter bit         ECHO_WRITE    = 1'b0,
     parameter int         STUCK_ADDRESS = -1,
     parameter int         STUCK_BIT     = 0,
     parameter logic       STUCK_VALUE   = 1'b0
@@ -41,6 +42,7 @@ module cosim_rtl_bench #(
 
         cosim_ram_model #(
             .ECHO_DIN      (ECHO_DIN),
+            .ECHO_WRITE    (ECHO_WRITE),
             .STUCK_ADDRESS (STUCK_ADDRESS),
             .STUCK_BIT     (STUCK_BIT),
             .STUCK_VALUE   (STUCK_VALUE)

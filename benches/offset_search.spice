@@ -11,29 +11,45 @@ set num_threads=1
 * ------------------------------------------------------------------------------
 * Search settings
 * ------------------------------------------------------------------------------
-let range  = 0.05
-let steps  = 12
-let found  = vector(2)
-let state  = 0
-let failed = 0
+* The search opens in a window about zero, and the second state in a narrow
+* window about the first threshold, since the two differ by the hysteresis
+* alone. A window end that decides the wrong way moves out to the range.
+let range      = 0.05
+let window     = 0.0128
+let narrow     = 0.0016
+let resolution = 0.0001
+let found      = vector(2)
+let state      = 0
+let failed     = 0
 
 * ------------------------------------------------------------------------------
 * Search, output latch first at 0 then at 1
 * ------------------------------------------------------------------------------
 while state < 2
   alterparam prev = $&state
-  let lo   = 0 - range
-  let hi   = range
-  let step = 0
-  while step < steps + 2
+  if state = 0
+    let lo = 0 - window
+    let hi = window
+  else
+    let lo = found[0] - narrow
+    let hi = found[0] + narrow
+  end
+  let upper = 0
+  let lower = 0
+  let runs  = 0
 
-    * both ends first, then halve
-    if step = 0
+  while runs < 40
+
+    * upper end, lower end, then halve
+    if upper = 0
       let vtest = hi
     else
-      if step = 1
+      if lower = 0
         let vtest = lo
       else
+        if hi - lo < resolution + 1e-9
+          break
+        end
         let vtest = (lo + hi) / 2
       end
     end
@@ -48,6 +64,7 @@ while state < 2
     set level = "$&level"
     destroy all
     let level = $level
+    let runs = runs + 1
     if level < -0.05 or level > 1.05
       echo offset search: dout missing or outside the rails at vdiff = $&vtest
       let failed = 1
@@ -55,39 +72,62 @@ while state < 2
     end
 
     * A level between the rails inside the search only means the threshold
-    * lies within microvolts of vtest, so either side is right. At the ends of
-    * the range it means the comparator does not work, so the search stops.
-    if step < 2 and level > 0.1 and level < 0.9
+    * lies within microvolts of vtest, so either side is right. At a window
+    * end it means the comparator does not work, so the search stops.
+    if (upper = 0 or lower = 0) and level > 0.1 and level < 0.9
       echo offset search: no clean decision at vdiff = $&vtest, dout at $&level of vdd
       let failed = 1
       break
     end
 
-    * Either end deciding the wrong way puts the threshold outside the range,
-    * so the bench fails instead of clipping.
-    if step = 0 and level < 0.5
-      echo offset search: threshold above +$&range V
-      let failed = 1
-      break
-    end
-    if step = 1 and level > 0.5
-      echo offset search: threshold below -$&range V
-      let failed = 1
-      break
-    end
-    if step > 1
+    * An end that decides the wrong way becomes the other side of the
+    * bracket and the end moves out to the range. At the range the bench
+    * fails instead of clipping.
+    if upper = 0
       if level > 0.5
-        let hi = vtest
+        let upper = 1
       else
-        let lo = vtest
+        if hi > range - 1e-9
+          echo offset search: threshold above +$&range V
+          let failed = 1
+          break
+        end
+        let lo    = hi
+        let lower = 1
+        let hi    = range
+      end
+    else
+      if lower = 0
+        if level < 0.5
+          let lower = 1
+        else
+          if lo < 1e-9 - range
+            echo offset search: threshold below -$&range V
+            let failed = 1
+            break
+          end
+          let hi = lo
+          let lo = 0 - range
+        end
+      else
+        if level > 0.5
+          let hi = vtest
+        else
+          let lo = vtest
+        end
       end
     end
-    let step = step + 1
   end
   if failed
     break
   end
-  let found[state] = (lo + hi) / 2
+  if runs > 39
+    echo offset search: no threshold within $&runs decisions
+    let failed = 1
+    break
+  end
+  * rounded to 1 uV, so that a threshold at zero prints as 0
+  let found[state] = 1e-6 * floor((lo + hi) / 2e-6 + 0.5)
   let state = state + 1
 end
 

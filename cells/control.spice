@@ -65,10 +65,13 @@ XMwgn0     wgb     sel_n    wg_m    vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 a
 XMwgn1     wgb     we       wg_m    vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMwgn2     wg_m    win      vss     vss  sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMwgp0     wgb     win      vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-XMwgp1     wgb     sel_n    wg_s    vdd  sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
-XMwgp2     wg_s    we       vdd     vdd  sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
-* eight predecoder and 16 row gate inputs with the span wire, about 95 fF
-XMwgdn     wl_gate wgb      vss     vss  sky130_fd_pr__nfet_01v8 w=3.0  l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58
+* 4.0 um pair: the rising wgb closes the row, so it is sized with the sae path
+XMwgp1     wgb     sel_n    wg_s    vdd  sky130_fd_pr__pfet_01v8 w=4.0  l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58
+XMwgp2     wg_s    we       vdd     vdd  sky130_fd_pr__pfet_01v8 w=4.0  l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58
+* eight predecoder and 16 row gate inputs with the span wire, about 110 fF
+* The falling edge closes every row in a read, and each 10 ps it saves
+* spares about 30 mV of bitline swing, so the nfet is the wider side.
+XMwgdn     wl_gate wgb      vss     vss  sky130_fd_pr__nfet_01v8 w=5.0  l=0.15 ad=1.45  as=1.45  pd=10.58 ps=10.58
 XMwgdp     wl_gate wgb      vdd     vdd  sky130_fd_pr__pfet_01v8 w=6.0  l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58
 
 * row copy for the falling edge, four stages against the two that close a row
@@ -97,9 +100,9 @@ XMfirn1    fire    we       vss     vss  sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 a
 XMfirp0    fire    sel_n    fir_s   vdd  sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
 XMfirp1    fir_s   we       vdd     vdd  sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
 
-* sae driver, two stages into 16 sense amplifiers
-XMsae0n    sae_n   fire     vss     vss  sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-XMsae0p    sae_n   fire     vdd     vdd  sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+* sae driver, two stages into 16 sense amplifiers, about 120 fF
+XMsae0n    sae_n   fire     vss     vss  sky130_fd_pr__nfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+XMsae0p    sae_n   fire     vdd     vdd  sky130_fd_pr__pfet_01v8 w=4.0  l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58
 XMsae1n    sae     sae_n    vss     vss  sky130_fd_pr__nfet_01v8 w=4.0  l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58
 XMsae1p    sae     sae_n    vdd     vdd  sky130_fd_pr__pfet_01v8 w=8.0  l=0.15 ad=2.32  as=2.32  pd=16.58 ps=16.58
 

@@ -32,7 +32,7 @@ XMax0 vss wl  vss vss sky130_fd_pr__nfet_01v8     w=0.42 l=0.35 ad=0.122 as=0.12
 .ends replica_gate
 
 * ------------------------------------------------------------------------------
-* Segment of 8 cells, 3 of them pulling, with precharge and detector
+* Segment A, 8 cells, 3 of them pulling, with precharge and detector
 * ------------------------------------------------------------------------------
 .subckt replica_segment wl pre_b rbl tap vdd vss
 
@@ -85,6 +85,32 @@ XMdp tap rbl   vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 p
 .ends replica_segment
 
 * ------------------------------------------------------------------------------
+* Segment B, 8 pulling cells, with precharge and detector
+* ------------------------------------------------------------------------------
+* Every cell pulls and the wordline carries no dummy gates. Segment B fires
+* in fast reads too, and the two inverters from tap_a already add the delay
+* of a segment, so a copy of segment A gave 2.6 times the fast split.
+.subckt replica_segment_b wl pre_b rbl tap vdd vss
+
+* pulling cells, kB = 8
+Xc0 wl rbl vdd vss replica_pull
+Xc1 wl rbl vdd vss replica_pull
+Xc2 wl rbl vdd vss replica_pull
+Xc3 wl rbl vdd vss replica_pull
+Xc4 wl rbl vdd vss replica_pull
+Xc5 wl rbl vdd vss replica_pull
+Xc6 wl rbl vdd vss replica_pull
+Xc7 wl rbl vdd vss replica_pull
+
+* precharge, one side of the column's set
+XMpc rbl pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+
+* detector, trips near mid-rail
+XMdn tap rbl   vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMdp tap rbl   vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+.ends replica_segment_b
+
+* ------------------------------------------------------------------------------
 * Replica
 * ------------------------------------------------------------------------------
 .subckt replica rwl pre_b tap_a tap_b rbl_a rbl_b rwl_b vdd vss
@@ -92,12 +118,12 @@ XMdp tap rbl   vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 p
 * segment A on rwl
 Xa rwl   pre_b rbl_a tap_a vdd vss replica_segment
 
-* row driver copy from tap_a, the wordline of segment B
-XMbn0 tap_an tap_a  vss vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-XMbp0 tap_an tap_a  vdd vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
-XMbn1 rwl_b  tap_an vss vss sky130_fd_pr__nfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
-XMbp1 rwl_b  tap_an vdd vdd sky130_fd_pr__pfet_01v8 w=4.0  l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58
+* wordline driver of segment B from tap_a, 16 access gates
+XMbn0 tap_an tap_a  vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMbp0 tap_an tap_a  vdd vdd sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XMbn1 rwl_b  tap_an vss vss sky130_fd_pr__nfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XMbp1 rwl_b  tap_an vdd vdd sky130_fd_pr__pfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
 
 * segment B on rwl_b
-Xb rwl_b pre_b rbl_b tap_b vdd vss replica_segment
+Xb rwl_b pre_b rbl_b tap_b vdd vss replica_segment_b
 .ends replica

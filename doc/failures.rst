@@ -163,3 +163,67 @@ Each failure below was reported by the ``drc`` or ``lvs`` check of
 6.7 Precharge well too close to the array's well
    The precharge nwell was 0.2 um from the array's well column. Fix: the two
    wells are merged.
+
+6.8 Systematic offset of the drawn sense amplifier
+   The first drawing passed DRC and LVS, but the threshold of the nominal
+   extracted slice was -8.8 mV at tt against about 0 mV on the schematic,
+   and its 30-sample run gave a sigma of 6.41 mV with a mean of -7.9 mV
+   (``offset`` bench on ``signoff/column.toml``). Copies of the extracted
+   netlist with one capacitor or junction changed at a time showed that the
+   threshold moves about 39 mV per fF of imbalance on the input pair drains
+   and several mV per 0.1 fF on the latch nodes and input gates. The causes,
+   in order of size, and their fixes:
+
+   a. ``sae`` ran beside ``xa`` only (1.40 fF against 0.08 fF) and ``iso``
+      beside ``xb`` only. Fix: ``sae`` runs on both inner tracks, and
+      ``iso`` on met3 over the supply rail.
+   b. The cross-coupled nfets were drawn A BB A, so ``oa`` had two drain
+      diffusions and ``ob`` one. Fix: every input and cross-coupled finger
+      is its own island, each A finger the mirror image of a B finger.
+   c. The isolation pfets were stacked, so the ``inp`` track started one
+      device above ``inn``. Fix: the two isolation pfets are drawn side by
+      side as mirror images.
+   d. ``oa`` and ``ob`` ran 55.7 um through the logic to the output buffers.
+      Fix: the buffers sit right below the core, so the logic sees only
+      ``sa`` and ``sb``. The latch nodes fell from 13.1 to 9.8 fF each.
+   e. The cross-side couplings ``oa``-``xb`` and ``ob``-``xa`` (2.4 fF each)
+      left a memory of the previous decision at ss_cold (a hysteresis of
+      about 5 mV). Fix: the ``xa`` and ``xb`` tracks swap sides.
+   f. Smaller imbalances from the ``sae`` crossings of the buffer gates, the
+      tail line and the dummies' neighbours. Fix: a second ``sae`` track past
+      the buffers, the tail line extended, and an input order (A B B _ A A B)
+      that gives each side the same dummy faces.
+
+   With these the nominal thresholds were +0.25/+0.20 mV at tt,
+   +1.95/-1.27 mV at ss_cold and +0.05/0.00 mV at ff_hot (previous output
+   0/1), and 30 samples at tt gave a sigma of 3.32 mV with a mean of
+   -0.01 mV, all on the extracted slice.
+
+7. Clock cycle of the macro benches
+===================================
+
+Each case below was run with the read program through ``signoff sim`` at
+ss_cold on the schematic, while the function benches were moved to a
+shorter cycle.
+
+7.1 Low phase too short for the bitlines
+   A 4.2 ns cycle with a 3.2 ns high phase left rows open into the next
+   cycle, and the bitlines never recovered (72 bits and 16 skewed bits
+   wrong). Fix: none in the circuit. The benches keep a low phase of at least
+   2.6 ns.
+
+7.2 Sense enable still high at the next read
+   With a 5.2 ns cycle and a 3.2 ns high phase, ``sae`` was still high 0.09 ns
+   into the next read, because its reset ends about 1.8 ns after the window
+   closes. Fix: a 2.4 ns high phase in a 5 ns cycle for the ``patterns`` and
+   ``corners`` benches.
+
+7.3 Bitlines disturbed after a read
+   At a 5 ns cycle the reset of the sense amplifier after a read left the
+   bitlines up to 0.22 V above ``vdd`` and 0.24 V apart, and the low phase
+   was too short to equalize them, so a read right after a read lost up to
+   410 mV of robust split (fast split 200 mV at 5 ns, 248 mV at 6.4 ns and
+   261 mV at 10 ns). Fix: the ``read`` bench, whose figures are the
+   specification's rows, stays at a 10 ns cycle. The function benches read
+   every bit right at 5 ns at every corner. The disturbance itself is open
+   and listed.

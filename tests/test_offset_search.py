@@ -45,13 +45,28 @@ def test_known_offset(tmp_path, offset):
         assert figures[name] == pytest.approx(offset, abs=0.3)
 
 
-@pytest.mark.parametrize("off0, off1", [(2.0, 5.0), (5.0, 2.0)])
+@pytest.mark.parametrize("off0, off1", [(2.0, 5.0), (5.0, 2.0), (-4.0, -0.5)])
 def test_offset_by_previous_state(tmp_path, off0, off1):
     code, figures = run_search(tmp_path, f"{off0}m", f"{off1}m")
     assert code == 0
     assert figures["offset_prev0_mv"] == pytest.approx(off0, abs=0.3)
     assert figures["offset_prev1_mv"] == pytest.approx(off1, abs=0.3)
     assert figures["offset_mv"] == pytest.approx((off0 + off1) / 2, abs=0.3)
+
+
+@pytest.mark.parametrize("off0, off1", [(20.0, 20.5), (-30.0, -20.0), (48.0, 49.0)])
+def test_offset_beyond_first_window(tmp_path, off0, off1):
+    code, figures = run_search(tmp_path, f"{off0}m", f"{off1}m")
+    assert code == 0
+    assert figures["offset_prev0_mv"] == pytest.approx(off0, abs=0.1)
+    assert figures["offset_prev1_mv"] == pytest.approx(off1, abs=0.1)
+
+
+def test_resolution(tmp_path):
+    code, figures = run_search(tmp_path, "1.234m", "-0.987m")
+    assert code == 0
+    assert figures["offset_prev0_mv"] == pytest.approx(1.234, abs=0.06)
+    assert figures["offset_prev1_mv"] == pytest.approx(-0.987, abs=0.06)
 
 
 # ------------------------------------------------------------------------------

@@ -51,13 +51,39 @@ read: $(COSIM_LIBRARY)
 	signoff sim signoff/sram16x16.toml read --corner tt --out build/signoff/read
 
 # ------------------------------------------------------------------------------
-# Minimum high phase
+# Characterisation outside CI
 # ------------------------------------------------------------------------------
-# The read program at the shortest clock high phase, at ss_cold, outside CI.
-.PHONY: high-phase
+# Each writes its figures under build/characterisation and its table in
+# spec/table.md there.
+.PHONY: high-phase energy offset-mismatch crossings
 
-high-phase: $(COSIM_LIBRARY)
-	signoff sim benches/high_phase.toml high_phase --corner ss_cold --out build/signoff/high_phase
+CHARACTERISATION = build/characterisation
+
+# one read at the shortest clock high phase, at ss_cold
+high-phase: $(COSIM_LIBRARY) layout
+	signoff sim benches/high_phase.toml high_phase --corner ss_cold --out $(CHARACTERISATION)/high_phase
+
+# read energy of each block at tt
+energy: $(COSIM_LIBRARY) layout
+	signoff sim benches/energy.toml energy --corner tt --out $(CHARACTERISATION)/energy
+
+# 300 samples of the sense offset on the extracted slice
+offset-mismatch: layout
+	for corner in tt ss_cold ff_hot; do \
+		signoff sim signoff/column.toml offset --samples 300 --seed 7 --corner $$corner \
+			-j $(CORES) --out $(CHARACTERISATION)/offset_$$corner || exit 1; \
+	done
+
+# each block's shortest bench at the crossings of the corners
+CROSSINGS = ss_cold_rc_low,ff_hot_low_supply,ff_cold,ss_hot_high_supply
+
+crossings: $(COSIM_LIBRARY) layout
+	signoff sim benches/crossings.toml snm write_margin --corner $(CROSSINGS) \
+		-j $(CORES) --out $(CHARACTERISATION)/crossings_cell
+	signoff sim benches/crossings.toml offset read --samples 0 --corner $(CROSSINGS) \
+		-j $(CORES) --out $(CHARACTERISATION)/crossings_macro
+
+CORES ?= $(shell nproc)
 
 # ------------------------------------------------------------------------------
 # Column slice layout

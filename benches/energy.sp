@@ -5,7 +5,7 @@ Read energy of each block of the macro
 
 .include $ROOT/cells/sram16x16_supplies.spice
 .include $ROOT/benches/harness.spice
-.include $ROOT/benches/macro_ic.spice
+.include $ROOT/benches/macro_ic_schematic.spice
 
 * ------------------------------------------------------------------------------
 * Supplies and clock

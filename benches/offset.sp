@@ -27,13 +27,13 @@ Vdin  din   0 0
 * ------------------------------------------------------------------------------
 * Bitlines through 1 kOhm
 * ------------------------------------------------------------------------------
+* The bitline wiring is the drawn slice's own.
 Vbl   blsrc  0 pwl(0 {vdd} 0.3n {vdd} 0.4n {vcm + vset / 2}
 +                 2.6n {vcm + vset / 2} 2.7n {vdd} 3.0n {vdd} 3.1n {vcm + vdiff / 2})
 Vblb  blbsrc 0 pwl(0 {vdd} 0.3n {vdd} 0.4n {vcm - vset / 2}
 +                 2.6n {vcm - vset / 2} 2.7n {vdd} 3.0n {vdd} 3.1n {vcm - vdiff / 2})
 Rbl   blsrc  bl  1k
 Rblb  blbsrc blb 1k
-Xblw  bl blb 0 wire_bitline
 
 * ------------------------------------------------------------------------------
 * Sense enable through a kit buffer

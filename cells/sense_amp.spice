@@ -48,11 +48,12 @@ XMpa   oa   ob  vdd  vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.3 ad=0.58 as=0.58 pd=
 XMpb   ob   oa  vdd  vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * reset
-* 0.5/0.15: restores every node within the precharge phase, equal on both sides
-XMroa  oa   sae vdd  vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMrob  ob   sae vdd  vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMrxa  xa   sae vdd  vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMrxb  xb   sae vdd  vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* 1.0/0.15: restores every node within the precharge phase, equal on both
+* sides, and clears the previous decision at ss_cold with the drawn wiring
+XMroa  oa   sae vdd  vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XMrob  ob   sae vdd  vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XMrxa  xa   sae vdd  vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XMrxb  xb   sae vdd  vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
 
 * ------------------------------------------------------------------------------
 * Output latch

@@ -1,26 +1,24 @@
 * ==============================================================================
 * wires.spice    estimated wire loads of the macro
 * ==============================================================================
-* Ideal capacitors stand for wires until the slice is drawn and extracted.
-* Metal 1 and 2 at about 0.2 fF/um with the neighbours of a dense array.
+* Ideal capacitors stand for the wires of blocks that are not drawn. The
+* column slice is drawn (4.16 um pitch, cells 2.075 um high), and its
+* extracted wiring sets the figures below.
 
-* bitline pair, 16 cells of 2.6 um and the column periphery, about 60 um
-.subckt wire_bitline bl blb vss
-Cbl  bl  vss 12f
-Cblb blb vss 12f
-.ends wire_bitline
+* ------------------------------------------------------------------------------
+* Nets outside the drawn slice
+* ------------------------------------------------------------------------------
+* a row across 16 slices, 1.24 fF of poly and strap in each
+.subckt wire_row wl vss
+Cwl wl vss 20f
+.ends wire_row
 
-* wordline across 16 columns of 1.9 um, about 32 um of poly strap and metal
-.subckt wire_wordline wl vss
-Cwl wl vss 7f
-.ends wire_wordline
-
-* replica bitline segment, 8 cells of 2.6 um
+* replica bitline segment, 8 cells of 2.075 um at 0.09 fF/um
 .subckt wire_segment bl vss
-Cbl bl vss 5f
+Cbl bl vss 1.5f
 .ends wire_segment
 
-* control net spanning the 16 columns, about 35 um
+* wl_gate along the decoder's 16 rows, about 35 um
 .subckt wire_span net vss
 Cnet net vss 7f
 .ends wire_span
@@ -29,3 +27,22 @@ Cnet net vss 7f
 .subckt wire_output net vss
 Cnet net vss 10f
 .ends wire_output
+
+* ------------------------------------------------------------------------------
+* Wiring of the drawn slice
+* ------------------------------------------------------------------------------
+* Only for decks that simulate the column schematic in place of the slice.
+.subckt wire_bitline bl blb vss
+Cbl  bl  vss 10.4f
+Cblb blb vss 10.4f
+.ends wire_bitline
+
+* sae in 16 slices, 21.6 fF each
+.subckt wire_slices_sae net vss
+Cnet net vss 345f
+.ends wire_slices_sae
+
+* pre_b or wr_en across 16 slices, 1.4 fF each
+.subckt wire_slices_control net vss
+Cnet net vss 22f
+.ends wire_slices_control

@@ -23,7 +23,7 @@ SENSE_AMP = {
     "ia":    (2.0,  1.00, 3),    # XMia* XMib*, input pair
     "na":    (2.0,  0.25, 2),    # XMna* XMnb*, cross-coupled nfets
     "pa":    (2.0,  0.30, 1),    # XMpa XMpb, cross-coupled pfets
-    "ro":    (0.5,  0.15, 1),    # XMroa XMrob XMrxa XMrxb, reset
+    "ro":    (1.0,  0.15, 1),    # XMroa XMrob XMrxa XMrxb, reset
     "bn":    (0.5,  0.15, 1),    # XMban XMbbn, buffer nfets
     "bp":    (1.0,  0.15, 1),    # XMbap XMbbp, buffer pfets
     "sp":    (0.84, 0.15, 1),    # XMsp* XMrp*, SR latch pfets

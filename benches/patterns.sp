@@ -43,6 +43,10 @@ Xmacro a0 a1 a2 a3
 .tran 20p {5n + 147*period} 0 100p
 
 .control
+* XSPICE lowers the truncation tolerance from 7 to 1 whenever event-driven
+* devices are present. This bench judges bits, not edges, so it takes the
+* standard SPICE value back, for about two thirds of the time a cycle.
+set xtrtol=7
 save v(done)
 run
 .endc

@@ -227,3 +227,101 @@ shorter cycle.
    specification's rows, stays at a 10 ns cycle. The function benches read
    every bit right at 5 ns at every corner. The disturbance itself is open
    and listed.
+
+8. Sense amplifier for offset by design
+=======================================
+
+The first cut met the 6 mV offset row with one 30-sample draw (5.94 mV at
+tt), while 300 samples gave 6.60 mV at ff_hot. Per-device sensitivities
+(one side of each pair shifted by 5 mV, tt) gave 0.86 mV per mV for the input
+pair, 0.92 for the cross-coupled nfets, 0.11 for the isolation and 0.05 for
+the cross-coupled pfets, which with the kit's mismatch predicts 5.28 mV. A
+longer input pair and a longer isolation lower the input overdrive and with
+it the weight of the cross-coupled nfets (0.33 mV per mV), while longer or
+more cross-coupled fingers raise it (1.63 at 2.0/1.0). The redesign has three
+2.0/1.0 input fingers and two 2.0/0.25 cross-coupled fingers a side, a
+2.0/0.5 isolation and one tail finger. The failures below were met on the
+way, each in the ``offset`` bench on the schematic.
+
+8.1 Isolation of 2.0/0.5 left hysteresis at ss_cold
+   The reset lifts the floating input gates above ``vdd``, and through the
+   longer isolation they had not settled by the next decision (2.1 mV of
+   hysteresis at ss_cold). Fix: the isolation control is an OAI21 with
+   ``sae``, so the isolation reopens as ``sae`` falls (0.75 mV).
+
+8.2 Four input fingers left hysteresis at ss_cold
+   The larger input gate charge gave 2.6 mV of hysteresis at ss_cold. Fix:
+   three fingers a side.
+
+8.3 Robust split ratio with segment B a copy of segment A
+   The two inverters from ``tap_a`` add about a segment's delay, so robust mode
+   gave 2.6 times the fast split once the row closed sooner. Fix: segment B
+   has eight pulling cells and no dummy gates (ratio 2.3 to 2.8).
+
+8.4 Latch memory with the drawn wiring
+   With about 10 fF of wiring on each latch node, 0.5 um reset devices left
+   a memory of the previous decision at ss_cold on the extracted slice
+   (+1.95/-1.27 mV). Fix: 1.0/0.15 reset devices, which gave +0.55/+0.10 mV
+   at ss_cold and within 0.35 mV at the other four corners
+   (``offset`` bench with no mismatch, ``signoff/sram16x16.toml``).
+
+9. Read energy, second series
+=============================
+
+Each attempt below was run with the ``read`` bench and the ``energy`` bench
+(each block on its own supply) at tt, on the schematic with the first cut's
+wire estimates, with the offset design of section 8 kept. Figures are pJ per
+fast read.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Sense
+     - Control
+     - Precharge
+     - Replica
+     - Total
+   * - First cut
+     - 4.090
+     - 1.524
+     - 0.817
+     - 0.363
+     - 7.278
+   * - New sense amplifier alone
+     - 4.149
+     - 1.430
+     - 0.840
+     - 0.362
+     - 7.266
+   * - e. Row closed sooner after ``sae`` (fast split 410 to 303 mV)
+     - 4.415
+     - 1.531
+     - 0.359
+     - 0.368
+     - 7.158
+   * - f. As e, segment B of eight pulling cells and no dummy gates
+     - 4.453
+     - 1.529
+     - 0.323
+     - 0.279
+     - 7.065
+   * - g. As f, isolation 2.0/0.15 (rejected, offset estimate 4.4 mV)
+     - 4.265
+     - 1.534
+     - 0.324
+     - 0.280
+     - 6.887
+
+Attempt f is the design (the ``read`` bench gave 7.075 pJ). Each amplifier
+takes 278 fJ a read: 125 fJ to reset the input pair drains and the tail
+(mostly the input channel charge, which follows the input gate area), 42 fJ
+to reset the latch nodes, 18 fJ in the latch pfets and 68 to 113 fJ in the
+buffers, isolation gates and output. The other blocks take 2.61 pJ, which
+leaves 212 fJ an amplifier for 6 pJ. The amplifier's core, its output toggle
+and its latch already need about 220 fJ, and a smaller input or
+cross-coupled area raises the offset (248 fJ at an estimated 5.42 mV). A
+smaller split trades precharge for amplifier energy (100 mV less split costs
+0.25 pJ in the amplifiers and saves 0.45 pJ of precharge), and control is set
+by its loads, about 415 fF on ``sae``, ``pre_b``, ``wl_gate`` and ``rwl``.
+The row therefore stays unmet with the offset kept.

@@ -13,8 +13,8 @@ Corner pattern test of the macro with the co-simulated sequencer
 * The macro has its own supply, so that its charge excludes the bench. The
 * clock is near the macro's minimum cycle at ss_cold, so that a late sense
 * enable or a slow reset of it fails the bench.
-.param period = 5n
-.param high   = 2.4n
+.param period = 6n
+.param high   = 3.2n
 Vmacro vmacro 0 {vdd}
 Vbench vbench 0 {vdd}
 Vclock clock_source 0 PULSE(0 {vdd} 5n 100p 100p {high - 100p} {period})

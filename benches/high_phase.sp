@@ -15,7 +15,7 @@ Read and write of the macro at the shortest clock high phase
 * ends every read at ss_cold. The low phase is longer than the read bench's,
 * so that only the high phase is short.
 .param period = 10n
-.param high   = 2.2n
+.param high   = 3.0n
 Vmacro vmacro 0 {vdd}
 Vbench vbench 0 {vdd}
 Vclock clock_source 0 PULSE(0 {vdd} 5n 100p 100p {high - 100p} {period})

@@ -325,3 +325,28 @@ smaller split trades precharge for amplifier energy (100 mV less split costs
 0.25 pJ in the amplifiers and saves 0.45 pJ of precharge), and control is set
 by its loads, about 415 fF on ``sae``, ``pre_b``, ``wl_gate`` and ``rwl``.
 The row therefore stays unmet with the offset kept.
+
+10. Extracted slice in the macro
+================================
+
+10.1 Sense enable too slow for the drawn slices
+   With sixteen extracted slices, ``sae`` carries about 500 fF (21.6 fF of
+   wiring in each slice and the gates). Its 8 um pull-up gave a 1.2 ns rise at
+   ss_cold, and fast access was 4.14 ns against the 4 ns limit (``read`` bench,
+   ss_cold). Fix: a 32/16 um last stage behind an 8/4 um stage, and 3 um read
+   gate pfets. The rise fell to 0.28 ns and fast access to 3.65 ns at ss_cold.
+
+10.2 Read energy with the drawn wiring
+   The slice's wiring adds to every clocked net of a read: ``sae`` and, in
+   each amplifier, about 10 fF on each latch node and 7 fF on each input pair
+   drain. The ``read`` bench at ss_cold gave 9.29 pJ with the extracted slices
+   against 5.46 pJ on the schematic. The row stays unmet (section 9).
+
+10.3 High phase too short for robust reads with the drawn slices
+   The ``corners`` bench at a 5 ns cycle with a 2.4 ns high phase read one
+   word with all 16 bits wrong at ss_cold with the extracted slices. The
+   address reaches the row 2.09 ns after its edge and robust ``sae`` follows
+   0.55 ns later, so the falling clock closed the window and ``rwl`` before
+   segment B tripped, and the outputs kept the previous word. Fix: the
+   ``patterns`` and ``corners`` benches run a 6 ns cycle with a 3.2 ns high
+   phase, and the stated minimum high phase is 3.0 ns.

@@ -350,3 +350,13 @@ The row therefore stays unmet with the offset kept.
    segment B tripped, and the outputs kept the previous word. Fix: the
    ``patterns`` and ``corners`` benches run a 6 ns cycle with a 3.2 ns high
    phase, and the stated minimum high phase is 3.0 ns.
+
+10.4 Planted replica fault no longer caught
+   The planted fault that lets the selected tap close ``rwl`` gave extra
+   ``sae`` pulses in the ``hold`` bench at ff_hot with the first cut's 7 fF
+   estimate on ``sae``. With the drawn slices' wiring on ``sae`` (about
+   500 fF with the gates), the floating replica still pulls ``sae`` down, to
+   1.20 V in the robust high phase against 1.97 V without the fault, but the
+   bench counts only edges through half the supply, so the fault is not
+   caught (``signoff run``, faults check). The same copy with the 7 fF estimate
+   gave 3 extra pulses. The fault stays planted and is listed as not caught.

@@ -21,59 +21,96 @@ ngspice, with the sequencer co-simulated through d_cosim and Verilator.
                   replica: two 8-cell segments, taps a and b
 ```
 
-The blocks are one subcircuit a file under `cells/`. The top level
+The blocks are one subcircuit a file under `cells/`. The column slice
+(sixteen cells, precharge, write driver and sense amplifier) is drawn by
+`layout/column.py` at a 4.16 um pitch and 113.6 um high (514.7 um2), and every
+macro bench simulates sixteen of its extracted netlists. The top level
 `cells/sram16x16.spice` and the macro benches' initial state
 `benches/macro_ic.spice` are typed out by the scripts in `scripts/`.
 
+![Column slice](doc/column_layout.png)
+
 ## 2. Results
 
-The figures below come from one `signoff run signoff/sram16x16.toml` of this
-tree in a fresh clone (commit `f1122a1`). Two later changes were not in that
-run: the write margin rows were extended to every corner, which a `signoff sim`
-of that bench then ran, and the read and hold measurements now share one file
-loader, which their tests and a rerun on that run's waveforms cover.
-Every figure is from the schematic, with estimated wire loads. No layout is
-drawn yet, so the rows that name an extracted slice are met on the schematic
-only and stay in `signoff/pending`. The worst corner or sample is given.
+The figures below come from one `.ci/run` of commit `3c565c1` in a fresh
+clone with an empty HOME (`signoff run` of both configurations). Every macro
+bench simulates sixteen extracted slices (Magic's extraction of the drawn
+slice, with wiring capacitance), the control, replica and decoder schematics
+with estimated wire loads, and the sequencer co-simulated. signoff's table
+labels every row of a models configuration "on the schematic", and the
+figures below say where the column was extracted. The bitcell rows use the
+schematic cell, as the specification asks. The worst corner or sample is
+given.
 
-| Row | Limit | Worst figure | Where | Status |
+| Row | Limit | Worst figure | Where | Source | Status |
+|---|---|---|---|---|---|
+| Sense amplifier offset sigma | ≤ 6 mV | 4.24 mV | tt, 30 samples | extracted slice | met |
+| Bitline split at sae, fast | ≥ 50 mV | 192 mV | sf_hot | extracted slice in the macro | met |
+| Bitline split at sae, robust | ≥ 100 mV | 533 mV | fs_hot | extracted slice in the macro | met |
+| Read access, fast | ≤ 4 ns | 3.65 ns | ss_cold | extracted slice in the macro | met |
+| Read access, robust | ≤ 7 ns | 3.91 ns | ss_cold | extracted slice in the macro | met |
+| Read SNM | ≥ 100 mV | 326 mV | sf_hot, sample 18 | schematic cell | met |
+| Read energy, fast | ≤ 6 pJ | 11.76 pJ | tt | extracted slice in the macro | missed |
+| Hold leakage (stretch) | ≤ 2 uA | 0.037 uA | ff_hot | schematic cells | met |
+| Model split error | ≤ 10 % | | | | model not built |
+| Model read failure, fast (stretch) | ≤ 1e-9 | | | | model not built |
+| Patterns, both modes | 0 of 1536 bits wrong | 0 | tt | extracted slice in the macro | met |
+| Checkerboard and inverse, both modes | 0 of 1024 bits wrong | 0 | every corner | extracted slice in the macro | met |
+| Sequencer bench | 0 failures, ≥ 200 checks | 0 of 60602 | RTL | | met |
+| Sequencer reset test | 0 unknown outputs | 0 | RTL, Icarus | | met |
+| Sequencer slack, slow and fast, 5% derate | ≥ 0 ns | 0.206 ns (hold, fast) | routed | | met |
+| Sequencer routing violations | 0 | 0 | routed | | met |
+
+The read bench gives these figures at each corner (extracted slice in the
+macro, 10 ns cycle).
+
+| Corner | Split fast (mV) | Split robust (mV) | Access fast (ns) | Access robust (ns) |
 |---|---|---|---|---|
-| Sense amplifier offset sigma | ≤ 6 mV | 5.94 mV | tt, 30 samples | met, schematic |
-| Bitline split at sae, fast | ≥ 50 mV | 341 mV | fs_hot | met, schematic |
-| Bitline split at sae, robust | ≥ 100 mV | 778 mV | fs_hot | met, schematic |
-| Read access, fast | ≤ 4 ns | 2.91 ns | ss_cold | met, schematic |
-| Read access, robust | ≤ 7 ns | 3.20 ns | ss_cold | met, schematic |
-| Read SNM | ≥ 100 mV | 326 mV | sf_hot, sample 18 | met, schematic |
-| Read energy, fast | ≤ 6 pJ | 7.21 pJ | tt | missed, schematic |
-| Hold leakage (stretch) | ≤ 2 uA | 0.037 uA | ff_hot | met, schematic |
-| Model split error | ≤ 10 % | | | model not built |
-| Model read failure, fast (stretch) | ≤ 1e-9 | | | model not built |
-| Patterns, both modes | 0 of 1536 bits wrong | 0 | tt | met, schematic |
-| Checkerboard and inverse, both modes | 0 of 1024 bits wrong | 0 | every corner | met, schematic |
-| Sequencer bench | 0 failures, ≥ 200 checks | 0 of 60602 | RTL | met |
-| Sequencer reset test | 0 unknown outputs | 0 | RTL, Icarus | met |
-| Sequencer slack, slow and fast, 5% derate | ≥ 0 ns | 0.206 ns (hold, fast) | routed | met |
-| Sequencer routing violations | 0 | 0 | routed | met |
+| tt | 220 | 858 | 2.48 | 2.63 |
+| ss_cold | 193 | 1187 | 3.65 | 3.91 |
+| sf_hot | 192 | 772 | 3.12 | 3.29 |
+| fs_hot | 194 | 533 | 3.20 | 3.36 |
+| ff_hot | 244 | 755 | 1.96 | 2.08 |
 
 The project adds rows of its own for cases from the design review. They were
 met in the same run.
 
-| Row | Limit | Worst figure | Where |
-|---|---|---|---|
-| Write trip point, every sample | ≥ 0 mV | 452 mV | fs_hot, 30 samples (`signoff sim`) |
-| Write margin sigma over mean | ≤ 0.2 | 0.036 | fs_hot (`signoff sim`) |
-| Read bench bits wrong | 0 | 0 | every corner |
-| Address 0.35 ns behind `wl_en`, bits wrong | 0 | 0 | every corner |
-| Routed address behind `wl_en` | ≤ 0.35 ns | -0.037 ns | routed |
-| Extra `sae` pulses in a 20 us high phase | 0 | 0 | ff_hot |
+| Row | Limit | Worst figure | Where | Source |
+|---|---|---|---|---|
+| Write trip point, every sample | ≥ 0 mV | 452 mV | fs_hot, 30 samples | schematic cell |
+| Write margin sigma over mean | ≤ 0.2 | 0.036 | fs_hot | schematic cell |
+| Read bench bits wrong | 0 | 0 | every corner | extracted slice in the macro |
+| Address, we and din 0.35 ns behind `wl_en`, bits wrong | 0 | 0 | every corner | extracted slice in the macro |
+| Routed address behind `wl_en` | ≤ 0.35 ns | -0.037 ns | routed | |
+| Extra `sae` pulses in a 20 us high phase | 0 | 0 | ff_hot | schematic control and replica, slice wiring as loads |
+| Sense threshold with no mismatch, previous output 0 | within ±2 mV | 0.55 mV | ss_cold | extracted slice |
+| Sense threshold with no mismatch, previous output 1 | within ±2 mV | 0.20 mV | tt | extracted slice |
 
-The `read` bench also prints the robust-to-fast split ratio (2.2 to 2.75), the
-time from the address edge to the wordline (1.94 ns at ss_cold, 1.73 ns at
-fs_hot) and from the wordline to `sae` (0.25 ns fast and 0.54 ns robust at
-ss_cold, 0.23 and 0.46 ns at fs_hot). The fast split is far above the 100 mV
-that the plan aimed at, because the cell pulls about 3 mV/ps at tt and the
-gate delays between tap and `sae` and between `sae` and the closing row do
-not shrink with it.
+The read energy stays above its limit. On the schematic the best design that
+keeps the offset took 7.075 pJ at tt, and the drawn slice's wiring on `sae`
+and inside each amplifier raises it to 11.76 pJ (Design failures, sections 9
+and 10). The planted fault that lets the replica tap close `rwl` is no longer
+caught by the hold bench with the drawn `sae` load (section 10.4). Both stand
+in `signoff/pending`, which CI prints, so the sign-off ends SIGNOFF OPEN.
+
+### 2.1 Characterisation outside CI
+
+These runs are make targets, run on the same tree (the offset runs before
+the last change of the `sae` driver and the function benches' clock, which
+neither touches).
+
+| Run | Command | Figures | Source |
+|---|---|---|---|
+| Offset, 300 samples, seed 7 | `make offset-mismatch` | sigma 3.65 mV at tt, 3.11 mV at ss_cold, 4.19 mV at ff_hot | extracted slice |
+| Minimum high phase, 3.0 ns in a 10 ns cycle | `make high-phase` | 0 bits wrong at ss_cold, split 194/1191 mV, access 3.66/3.92 ns, as the read bench at 10 ns | extracted slice in the macro |
+| Corner crossings | `make crossings` | table in `doc/crossings.rst` | schematic cell, extracted slice |
+
+The minimum clock high phase is 3.0 ns at ss_cold: at 2.4 ns the falling
+clock closed `rwl` before segment B tripped, no robust `sae` fired, and the
+outputs kept the previous word. The function benches run a 6 ns cycle with a
+3.2 ns high phase. The read bench runs a 10 ns cycle, because after a read the
+sense amplifier's reset leaves the bitlines up to 0.22 V apart, which a 2.6 ns
+low phase does not equalize at ss_cold (listed in `signoff/pending`).
 
 ## 3. Commands
 
@@ -86,20 +123,37 @@ The tests of the measurement code, the driver and checker, and the sequencer:
 
     make test
 
-`make` builds the co-simulation library from source. The sign-off of the
-project is the machine's `signoff` command, which this project needs and does
-not contain: `signoff run signoff/sram16x16.toml` runs every bench at every
-corner and holds each figure to the specification. Only a last line of
-SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that everything that failed is
-listed in `signoff/pending`, which CI prints. `.ci/run` installs what the
-project uses, builds, runs the tests and the sign-off.
+`make` builds the co-simulation library from source and draws the column
+slice into `build/layout/column.gds` (`make layout-png` redraws the picture).
+The sign-off of the project is the machine's `signoff` command, which this
+project needs and does not contain: `signoff run signoff/column.toml` checks
+the drawn slice (DRC in KLayout and Magic, LVS, extraction and the offset row
+on the extracted netlist), and `signoff run signoff/sram16x16.toml` runs every
+bench at every corner and holds each figure to the specification. Only a last
+line of SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that everything that
+failed is listed in `signoff/pending`, which CI prints. `.ci/run` installs
+what the project uses, builds, runs the tests and the sign-off, and prints
+its own CPU time.
+
+The characterisation runs outside CI are make targets, each writing under
+`build/characterisation/`.
+
+| Target | Run |
+|---|---|
+| `make offset-mismatch` | offset bench, 300 samples, on the extracted slice at tt, ss_cold and ff_hot |
+| `make high-phase` | read program at the minimum clock high phase, ss_cold |
+| `make crossings` | each block's shortest bench at the crossings of supply, temperature and passives |
+| `make energy` | read energy of each block on its own supply, tt |
 
 ## 4. Run time
 
-A macro run spends about four minutes expanding the kit's device models
-before its first time step (2,300 kit devices, about 2.5 GB). In the CI run of
-section 2 the `patterns` bench (147 clock cycles of 10 ns) took 43 minutes at
-tt, about 16 s of analysis per cycle with five other macro runs on the
-machine. The whole CI run, six runs at a time on 8 cores, took 52 minutes. On
-a 2-core machine it would take about three times as long, which is more than
-CI allows.
+The CI run of section 2 took 30 minutes on 8 cores, with six runs at a time,
+and 129.4 CPU-minutes (user plus system time of `.ci/run`, which it
+prints at its end). A 2-core machine therefore needs about
+70 minutes, within CI's 120. The longest single run is the
+`patterns` bench at tt, 147 cycles of 6 ns. A macro run spends about 10 s
+expanding the kit's device models and about 25 s on its operating point
+before the first time step, and holds about 2.5 GB. The function benches
+(`patterns`, `corners`) run a 6 ns cycle with `bypass` and the standard SPICE
+truncation tolerance, because they judge bits and not edges, and the `read`
+bench keeps the tight tolerance for its figures.

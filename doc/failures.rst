@@ -355,8 +355,10 @@ The row therefore stays unmet with the offset kept.
    The planted fault that lets the selected tap close ``rwl`` gave extra
    ``sae`` pulses in the ``hold`` bench at ff_hot with the first cut's 7 fF
    estimate on ``sae``. With the drawn slices' wiring on ``sae`` (about
-   500 fF with the gates), the floating replica still pulls ``sae`` down, to
-   1.20 V in the robust high phase against 1.97 V without the fault, but the
-   bench counts only edges through half the supply, so the fault is not
-   caught (``signoff run``, faults check). The same copy with the 7 fF estimate
-   gave 3 extra pulses. The fault stays planted and is listed as not caught.
+   500 fF with the gates), the floating replica pulled ``sae`` down only to
+   1.20 V in the robust high phase (1.97 V without the fault), and the bench,
+   which counted edges through half the supply, did not catch the fault
+   (``signoff run``, faults check). Such a dip still turns on the sense
+   amplifier's reset pfets, so the amplifier decides again. Fix: a pulse now
+   counts where ``sae`` rises through three quarters of the supply. The same
+   waveforms then give 3 extra pulses with the fault and 0 without it.

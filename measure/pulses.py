@@ -30,11 +30,17 @@ def falling(time, values, level):
     return time[index]
 
 
+# A pulse counts where sae rises through three quarters of the supply. A dip
+# below that level turns on the sense amplifier's reset pfets, so the
+# amplifier decides again as sae returns, even if sae never reaches mid-rail.
+FIRE_LEVEL = 0.75
+
+
 def refires(time, window, sense, vdd):
     """Sense enable rising edges beyond the first in each wordline window."""
     opens = rising(time, window, vdd / 2)
     closes = falling(time, window, vdd / 2)
-    edges = rising(time, sense, vdd / 2)
+    edges = rising(time, sense, FIRE_LEVEL * vdd)
     if not opens.size:
         raise MeasureError("no wordline window in the run")
     extra = 0

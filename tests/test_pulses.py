@@ -38,6 +38,13 @@ def test_a_refire_in_either_window_counts(extra_edges):
     assert pulses.refires(TIME, square(TIME, WINDOWS), square(TIME, extra_edges), VDD) == (1, 2)
 
 
+@pytest.mark.parametrize("depth, extra", [(0.6, 1), (0.9, 0)])
+def test_a_partial_dip_counts_only_below_the_fire_level(depth, extra):
+    sense = square(TIME, [(12e-9, 45e-9), (62e-9, 95e-9)])
+    sense[(TIME >= 20e-9) & (TIME < 22e-9)] = depth * VDD
+    assert pulses.refires(TIME, square(TIME, WINDOWS), sense, VDD) == (extra, 2)
+
+
 def test_window_without_sense_enable_fails():
     with pytest.raises(pulses.MeasureError, match="no sense enable"):
         pulses.refires(TIME, square(TIME, WINDOWS), square(TIME, [(12e-9, 45e-9)]), VDD)

@@ -89,9 +89,8 @@ met in the same run.
 The read energy stays above its limit. On the schematic the best design that
 keeps the offset took 7.075 pJ at tt, and the drawn slice's wiring on `sae`
 and inside each amplifier raises it to 11.76 pJ (Design failures, sections 9
-and 10). The planted fault that lets the replica tap close `rwl` is no longer
-caught by the hold bench with the drawn `sae` load (section 10.4). Both stand
-in `signoff/pending`, which CI prints, so the sign-off ends SIGNOFF OPEN.
+and 10). It stands in `signoff/pending`, which CI prints, with the parts of the
+third release, so the sign-off ends SIGNOFF OPEN.
 
 ### 2.1 Characterisation outside CI
 

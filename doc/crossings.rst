@@ -82,36 +82,40 @@ The read bench runs the macro with sixteen extracted slices at a 10 ns cycle.
    * - Fast split (mV)
      - 193
      - 187
-     - FF_COLD_SPLIT_FAST
+     - 205
      - 251
    * - Robust split (mV)
      - 1187
      - 675
-     - FF_COLD_SPLIT_ROBUST
+     - 1101
      - 675
    * - Fast access (ns)
      - 3.65
      - 2.68
-     - FF_COLD_ACCESS_FAST
+     - 1.70
      - 2.61
    * - Robust access (ns)
      - 3.91
      - 2.83
-     - FF_COLD_ACCESS_ROBUST
+     - 1.82
      - 2.76
    * - Read and skew bits wrong
      - 0
      - 0
-     - FF_COLD_ERRORS
+     - 0
      - 0
    * - Read energy (pJ)
      - 9.29
      - 9.80
-     - FF_COLD_ENERGY
+     - 13.89
      - 15.08
 
 Every figure meets its row at every crossing, except the read energy, which
-misses its 6 pJ limit everywhere (it binds at tt only). FF_COLD_NOTE
+misses its 6 pJ limit everywhere (it binds at tt only). The read at ff_cold
+needed 16.2 CPU-minutes, more than the bench's 15-minute limit, and the
+first run stopped it. Its figures come from a rerun of that corner alone with
+three times the limit, which the crossings configuration now sets
+(``patience = 3``). The sign-off corners do not include ff_cold.
 
 The figures at ss_cold_rc_low equal those at ss_cold to every printed digit.
 The macro has no kit resistor or capacitor, and the extracted slice's wiring

@@ -101,9 +101,12 @@ covers it. "Not yet" names the release that will cover a case.
      - ``rwl`` stays high until ``wl_en`` falls, and the tap closes only the
        decoder's gate, so both segments are held low.
      - ``hold`` bench at ff_hot, a fast and a robust read each followed by a
-       20 us high phase (row ``hold_refires``). With the tap closing ``rwl``
-       as well (planted fault ``control_rwl_closed_by_tap``) the same run
-       counted 54 extra ``sae`` pulses.
+       20 us high phase (row ``hold_refires``), with the drawn slices'
+       wiring on ``sae``. A pulse counts where ``sae`` rises through three
+       quarters of the supply, where the amplifier's reset turns on. With the
+       tap closing ``rwl`` as well (planted fault
+       ``control_rwl_closed_by_tap``) the run counts extra pulses (54 with
+       the first cut's loads, 3 with the drawn ``sae`` load).
    * - R2-3
      - No bench measured write margin, and no write ran with mismatch.
      - serious

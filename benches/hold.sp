@@ -32,7 +32,7 @@ Vwe     we 0 0
 Xcontrol pre_n wl_en we speed tap_a tap_b pre_b wl_gate rwl wr_en sae vdd 0 control
 Xreplica rwl pre_b tap_a tap_b rbl_a rbl_b rwl_b vdd 0 replica
 Xwrwl  rwl     0 wire_row
-Xwrwlb rwl_b   0 wire_row
+Xwrwlb rwl_b   0 wire_replica_row
 Xwrbla rbl_a   0 wire_segment
 Xwrblb rbl_b   0 wire_segment
 Xwsae  sae     0 wire_slices_sae

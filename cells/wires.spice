@@ -13,6 +13,11 @@
 Cwl wl vss 20f
 .ends wire_row
 
+* segment B's wordline, across the replica column alone
+.subckt wire_replica_row wl vss
+Cwl wl vss 1.2f
+.ends wire_replica_row
+
 * replica bitline segment, 8 cells of 2.075 um at 0.09 fF/um
 .subckt wire_segment bl vss
 Cbl bl vss 1.5f

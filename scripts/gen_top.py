@@ -41,7 +41,7 @@ lines += [
     "",
     "* replica wires, scaled to the drawn pitch",
     "Xwrwl  rwl   vss wire_row",
-    "Xwrwlb rwl_b vss wire_row",
+    "Xwrwlb rwl_b vss wire_replica_row",
     "Xwrbla rbl_a vss wire_segment",
     "Xwrblb rbl_b vss wire_segment",
     "",

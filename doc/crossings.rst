@@ -80,45 +80,46 @@ The read bench runs the macro with sixteen extracted slices at a 10 ns cycle.
      - 0.15 / 0.20
      - 0.15 / 0.10
    * - Fast split (mV)
-     - 193
-     - 187
-     - 205
-     - 251
+     - 197
+     - 190
+     - 208
+     - 253
    * - Robust split (mV)
-     - 1187
-     - 675
-     - 1101
-     - 675
+     - 815
+     - 505
+     - 748
+     - 543
    * - Fast access (ns)
      - 3.65
      - 2.68
      - 1.70
      - 2.61
    * - Robust access (ns)
-     - 3.91
-     - 2.83
-     - 1.82
-     - 2.76
+     - 3.81
+     - 2.77
+     - 1.77
+     - 2.71
    * - Read and skew bits wrong
      - 0
      - 0
      - 0
      - 0
    * - Read energy (pJ)
-     - 9.29
-     - 9.80
-     - 13.89
-     - 15.08
+     - 9.23
+     - 9.74
+     - 13.80
+     - 14.98
 
 Every figure meets its row at every crossing, except the read energy, which
 misses its 6 pJ limit everywhere (it binds at tt only). The read at ff_cold
 needed 16.2 CPU-minutes, more than the bench's 15-minute limit, and the
-first run stopped it. Its figures come from a rerun of that corner alone with
-three times the limit, which the crossings configuration now sets
-(``patience = 3``). The sign-off corners do not include ff_cold.
+first run stopped it, so the crossings configuration triples every limit
+(``patience = 3``). The sign-off corners do not include ff_cold. The read
+rows come from a rerun of the four crossings after segment B's wordline load
+was corrected (Design failures, section 10.5), which shortened robust reads.
 
 The figures at ss_cold_rc_low equal those at ss_cold to every printed digit.
 The macro has no kit resistor or capacitor, and the extracted slice's wiring
 is a fixed capacitance, so the passives' corner moves nothing here. The read
-energy is highest at ss_hot_high_supply (15.08 pJ). The supply alone scales
+energy is highest at ss_hot_high_supply (14.98 pJ). The supply alone scales
 the switched energy by 1.21 against tt, and the rest was not broken down.

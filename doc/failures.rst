@@ -362,3 +362,15 @@ The row therefore stays unmet with the offset kept.
    amplifier's reset pfets, so the amplifier decides again. Fix: a pulse now
    counts where ``sae`` rises through three quarters of the supply. The same
    waveforms then give 3 extra pulses with the fault and 0 without it.
+
+10.5 Segment B's wordline loaded as a whole row
+   When the wire estimates were scaled to the drawn pitch, segment B's
+   wordline ``rwl_b`` got the 20 fF of a row across sixteen slices, like
+   ``rwl``. Segment B has no dummy gates and its wordline crosses the replica
+   column alone, so its halved driver slowed by that load and robust reads at
+   ss_cold ran 6.1 times the fast split. Fix: ``rwl_b`` carries 1.2 fF, one
+   slice's share of a row. The ratio at ss_cold fell to 4.1 (``read`` bench,
+   sign-off run).
+   With the lighter ``rwl_b`` the planted fault of section 10.4 is no longer
+   caught by the ``hold`` bench (``signoff run``, faults check), and it is
+   listed as not caught.

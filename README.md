@@ -45,12 +45,12 @@ given.
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
 | Sense amplifier offset sigma | ≤ 6 mV | 4.24 mV | tt, 30 samples | extracted slice | met |
-| Bitline split at sae, fast | ≥ 50 mV | 192 mV | sf_hot | extracted slice in the macro | met |
-| Bitline split at sae, robust | ≥ 100 mV | 533 mV | fs_hot | extracted slice in the macro | met |
+| Bitline split at sae, fast | ≥ 50 mV | 196 mV | fs_hot | extracted slice in the macro | met |
+| Bitline split at sae, robust | ≥ 100 mV | 421 mV | fs_hot | extracted slice in the macro | met |
 | Read access, fast | ≤ 4 ns | 3.65 ns | ss_cold | extracted slice in the macro | met |
-| Read access, robust | ≤ 7 ns | 3.91 ns | ss_cold | extracted slice in the macro | met |
+| Read access, robust | ≤ 7 ns | 3.81 ns | ss_cold | extracted slice in the macro | met |
 | Read SNM | ≥ 100 mV | 326 mV | sf_hot, sample 18 | schematic cell | met |
-| Read energy, fast | ≤ 6 pJ | 11.76 pJ | tt | extracted slice in the macro | missed |
+| Read energy, fast | ≤ 6 pJ | 11.69 pJ | tt | extracted slice in the macro | missed |
 | Hold leakage (stretch) | ≤ 2 uA | 0.037 uA | ff_hot | schematic cells | met |
 | Model split error | ≤ 10 % | | | | model not built |
 | Model read failure, fast (stretch) | ≤ 1e-9 | | | | model not built |
@@ -66,11 +66,11 @@ macro, 10 ns cycle).
 
 | Corner | Split fast (mV) | Split robust (mV) | Access fast (ns) | Access robust (ns) |
 |---|---|---|---|---|
-| tt | 220 | 858 | 2.48 | 2.63 |
-| ss_cold | 193 | 1187 | 3.65 | 3.91 |
-| sf_hot | 192 | 772 | 3.12 | 3.29 |
-| fs_hot | 194 | 533 | 3.20 | 3.36 |
-| ff_hot | 244 | 755 | 1.96 | 2.08 |
+| tt | 221 | 620 | 2.48 | 2.57 |
+| ss_cold | 197 | 815 | 3.65 | 3.81 |
+| sf_hot | 196 | 560 | 3.12 | 3.22 |
+| fs_hot | 196 | 421 | 3.20 | 3.30 |
+| ff_hot | 247 | 595 | 1.96 | 2.04 |
 
 The project adds rows of its own for cases from the design review. They were
 met in the same run.
@@ -88,9 +88,12 @@ met in the same run.
 
 The read energy stays above its limit. On the schematic the best design that
 keeps the offset took 7.075 pJ at tt, and the drawn slice's wiring on `sae`
-and inside each amplifier raises it to 11.76 pJ (Design failures, sections 9
+and inside each amplifier raises it to 11.69 pJ (Design failures, sections 9
 and 10). It stands in `signoff/pending`, which CI prints, with the parts of the
-third release, so the sign-off ends SIGNOFF OPEN.
+third release. So does the planted fault that lets the replica tap close
+`rwl`, which the hold bench no longer catches since segment B's wordline
+carries its own load and not a whole row's (Design failures, section 10.5).
+The sign-off ends SIGNOFF OPEN.
 
 ### 2.1 Characterisation outside CI
 
@@ -101,7 +104,7 @@ neither touches).
 | Run | Command | Figures | Source |
 |---|---|---|---|
 | Offset, 300 samples, seed 7 | `make offset-mismatch` | sigma 3.65 mV at tt, 3.11 mV at ss_cold, 4.19 mV at ff_hot | extracted slice |
-| Minimum high phase, 3.0 ns in a 10 ns cycle | `make high-phase` | 0 bits wrong at ss_cold, split 194/1191 mV, access 3.66/3.92 ns, as the read bench at 10 ns | extracted slice in the macro |
+| Minimum high phase, 3.0 ns in a 10 ns cycle | `make high-phase` | 0 bits wrong at ss_cold, split 194/1191 mV, access 3.66/3.92 ns, as the read bench at 10 ns, run before segment B's wordline load was corrected (Design failures, section 10.5) | extracted slice in the macro |
 | Corner crossings | `make crossings` | table in `doc/crossings.rst` | schematic cell, extracted slice |
 
 The minimum clock high phase is 3.0 ns at ss_cold: at 2.4 ns the falling

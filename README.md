@@ -32,7 +32,7 @@ macro bench simulates sixteen of its extracted netlists. The top level
 
 ## 2. Results
 
-The figures below come from one `.ci/run` of commit `ab8e91e` in a fresh
+The figures below come from one `.ci/run` of commit `c052121` in a fresh
 clone with an empty HOME (`signoff run` of both configurations). Every macro
 bench simulates sixteen extracted slices (Magic's extraction of the drawn
 slice, with wiring capacitance), the control, replica and decoder schematics
@@ -149,8 +149,8 @@ The characterisation runs outside CI are make targets, each writing under
 
 ## 4. Run time
 
-The CI run of section 2 took 26 minutes on 8 cores, with six runs at a time,
-and 130.7 CPU-minutes (user plus system time of `.ci/run`, which it prints at
+The CI run of section 2 took 24 minutes on 8 cores, with six runs at a time,
+and 118.4 CPU-minutes (user plus system time of `.ci/run`, which it prints at
 its end). A 2-core machine therefore needs about 70 minutes, within CI's
 120. The longest single run is the
 `patterns` bench at tt, 147 cycles of 6 ns. A macro run spends about 10 s

@@ -1,7 +1,8 @@
 * ==============================================================================
 * harness.spice    co-simulated sequencer and checker around the macro
 * ==============================================================================
-* program selects the test: 0 patterns, 1 corners, 2 read.
+* program selects the test: 0 patterns, 1 corners, 2 read, 3 reference,
+* 4 power-up.
 * supply is the high level of the bridges and follows the deck's vdd.
 * skew is the sequencer's stated output skew, by which the read program
 * delays address, data, we and speed against wl_en in its last steps.
@@ -29,10 +30,11 @@
 * Clock and program select
 * ------------------------------------------------------------------------------
 Xclock_buffer clk vss vss vdd vdd clk_buffered sky130_fd_sc_hd__buf_2
-Vprogram_high program_high vss {supply*floor(program/2)}
-Vprogram_low  program_low  vss {supply*(program-2*floor(program/2))}
-Aclock_in [clk_buffered program_high program_low]
-+ [clk_digital program_high_digital program_low_digital] to_digital
+Vprogram2 program2 vss {supply*floor(program/4)}
+Vprogram1 program1 vss {supply*(floor(program/2)-2*floor(program/4))}
+Vprogram0 program0 vss {supply*(program-2*floor(program/2))}
+Aclock_in [clk_buffered program2 program1 program0]
++ [clk_digital program2_digital program1_digital program0_digital] to_digital
 
 * ------------------------------------------------------------------------------
 * Read data from the macro
@@ -85,7 +87,7 @@ Aq_in [q_buffered15 q_buffered14 q_buffered13 q_buffered12
 * ------------------------------------------------------------------------------
 * The first node of each list is the top bit of the model's port vector.
 Adriver
-+ [clk_digital program_high_digital program_low_digital
++ [clk_digital program2_digital program1_digital program0_digital
 +  q_digital15 q_digital14 q_digital13 q_digital12
 +  q_digital11 q_digital10 q_digital9  q_digital8
 +  q_digital7  q_digital6  q_digital5  q_digital4

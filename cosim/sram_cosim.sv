@@ -5,12 +5,12 @@
 // vlnggen orders ports alphabetically, so the top has one input vector and
 // one output vector. The first node of each d_cosim list is the top bit.
 module sram_cosim (
-    input  logic [18:0] port_in,
+    input  logic [19:0] port_in,
     output logic [25:0] port_out
 );
 
     logic        clk;
-    logic [1:0]  program_select;
+    logic [2:0]  program_select;
     logic [15:0] dout;
     logic [3:0]  addr_q;
     logic [15:0] din_q;

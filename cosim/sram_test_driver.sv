@@ -4,7 +4,7 @@
 
 module sram_test_driver (
     input  logic        clk,
-    input  logic [1:0]  program_select,
+    input  logic [2:0]  program_select,
     input  logic [15:0] dout,
     output logic [3:0]  addr_q,
     output logic [15:0] din_q,
@@ -16,20 +16,21 @@ module sram_test_driver (
     output logic        skew
 );
 
-    localparam logic [1:0]  PROGRAM_PATTERNS = 2'd0;
-    localparam logic [1:0]  PROGRAM_CORNERS  = 2'd1;
-    localparam logic [1:0]  PROGRAM_READ     = 2'd2;
-    localparam logic [1:0]  PROGRAM_UNUSED   = 2'd3;
+    localparam logic [2:0]  PROGRAM_PATTERNS  = 3'd0;
+    localparam logic [2:0]  PROGRAM_CORNERS   = 3'd1;
+    localparam logic [2:0]  PROGRAM_READ      = 3'd2;
+    localparam logic [2:0]  PROGRAM_REFERENCE = 3'd3;
+    localparam logic [2:0]  PROGRAM_POWER_UP  = 3'd4;
 
-    localparam logic [15:0] READ_WORD        = 16'h5AA5;
-    localparam logic [15:0] SKEW_WORD        = 16'h3C3C;
+    localparam logic [15:0] READ_WORD         = 16'h5AA5;
+    localparam logic [15:0] SKEW_WORD         = 16'h3C3C;
 
-    localparam logic        WRITE            = 1'b1;
-    localparam logic        READ             = 1'b0;
-    localparam logic        FAST             = 1'b1;
-    localparam logic        ROBUST           = 1'b0;
-    localparam logic        SKEWED           = 1'b1;
-    localparam logic        ON_TIME          = 1'b0;
+    localparam logic        WRITE             = 1'b1;
+    localparam logic        READ              = 1'b0;
+    localparam logic        FAST              = 1'b1;
+    localparam logic        ROBUST            = 1'b0;
+    localparam logic        SKEWED            = 1'b1;
+    localparam logic        ON_TIME           = 1'b0;
 
     // -------------------------------------------------------------------------
     // Test programs
@@ -53,6 +54,11 @@ module sram_test_driver (
         endcase
     endfunction
 
+    // Start state of the macro benches, with (row + bit) mod 2 in every cell
+    function automatic logic [15:0] preset_word(input logic odd_row);
+        return odd_row ? 16'h5555 : 16'hAAAA;
+    endfunction
+
     // Each pattern takes 48 steps: 16 writes, 16 fast reads, 16 robust reads.
     // A read drives din with the inverse of the word it expects, so that data
     // leaking from din to dout fails every bit.
@@ -72,6 +78,43 @@ module sram_test_driver (
         if (!command.we)
             command.data = ~command.data;
         command.last  = (step == last_step);
+        return command;
+    endfunction
+
+    // The inverse pattern goes address by address: a write, then a read in
+    // one mode and a read in the other. Even addresses read fast first and
+    // odd addresses robust first, so that each mode also reads right after a
+    // write. A write carries the speed opposite to the read after it, so the
+    // speed pin changes at every step.
+    function automatic command_t mode_change_command(input logic [7:0] step);
+        logic [3:0] address;
+        logic [1:0] slot;
+        logic       fast_first;
+        command_t   command;
+        address       = 4'(step / 8'd3);
+        slot          = 2'(step % 8'd3);
+        fast_first    = !address[0];
+        command.addr  = address;
+        command.en    = 1'b1;
+        command.skew  = 1'b0;
+        command.we    = (slot == 2'd0);
+        command.speed = (slot == 2'd1) ? fast_first : !fast_first;
+        command.data  = pattern_word(2'd1, address);
+        if (!command.we)
+            command.data = ~command.data;
+        command.last  = 1'b0;
+        return command;
+    endfunction
+
+    // The first pattern keeps the write-all-then-read order, so that a write
+    // that disturbs another row is still caught.
+    function automatic command_t corners_command(input logic [7:0] step);
+        command_t command;
+        if (step < 8'd48)
+            command = pattern_command(step, 8'd95);
+        else
+            command = mode_change_command(step - 8'd48);
+        command.last = (step == 8'd95);
         return command;
     endfunction
 
@@ -123,13 +166,43 @@ module sram_test_driver (
         return command;
     endfunction
 
-    function automatic command_t program_command(input logic [1:0] select,
+    // Two reads of the preset array and no write, for the model's transistor
+    // reference.
+    function automatic command_t reference_command(input logic [7:0] step);
+        command_t command;
+        if (step == 8'd0)
+            command = access(READ, FAST, ON_TIME, 4'd0, preset_word(1'b0));
+        else
+            command = access(READ, ROBUST, ON_TIME, 4'd15, preset_word(1'b1));
+        command.last = (step == 8'd1);
+        return command;
+    endfunction
+
+    // First access after power-up. Reset leaves address 0 latched, so address
+    // 15 changes every address bit, and the mode stays robust as at boot.
+    function automatic command_t power_up_command(input logic [7:0] step);
+        command_t command;
+        if (step == 8'd0)
+            command = access(WRITE, ROBUST, ON_TIME, 4'd15, READ_WORD);
+        else
+            command = access(READ, ROBUST, ON_TIME, 4'd15, READ_WORD);
+        command.last = (step == 8'd1);
+        return command;
+    endfunction
+
+    function automatic logic known_program(input logic [2:0] select);
+        return select <= PROGRAM_POWER_UP;
+    endfunction
+
+    function automatic command_t program_command(input logic [2:0] select,
                                                  input logic [7:0] step);
         case (select)
-            PROGRAM_PATTERNS: program_command = pattern_command(step, 8'd143);
-            PROGRAM_CORNERS:  program_command = pattern_command(step, 8'd95);
-            PROGRAM_READ:     program_command = read_command(step);
-            default:          program_command = '0;
+            PROGRAM_PATTERNS:  program_command = pattern_command(step, 8'd143);
+            PROGRAM_CORNERS:   program_command = corners_command(step);
+            PROGRAM_READ:      program_command = read_command(step);
+            PROGRAM_REFERENCE: program_command = reference_command(step);
+            PROGRAM_POWER_UP:  program_command = power_up_command(step);
+            default:           program_command = '0;
         endcase
     endfunction
 
@@ -140,7 +213,7 @@ module sram_test_driver (
     // where the program select is also sampled.
     logic       rst_n;
     logic       running;
-    logic [1:0] program_q;
+    logic [2:0] program_q;
 
     initial begin
         rst_n   = 1'b0;
@@ -180,7 +253,11 @@ module sram_test_driver (
             din     <= 16'd0;
             step    <= 8'd0;
             issuing <= 1'b1;
-        end else if (issuing && program_q != PROGRAM_UNUSED) begin
+            // Only the reference program reads words that it did not write.
+            if (program_select == PROGRAM_REFERENCE)
+                for (int word = 0; word < 16; word++)
+                    shadow[word] <= preset_word(word[0]);
+        end else if (issuing && known_program(program_q)) begin
             en    <= command.en;
             skew  <= command.skew;
             we    <= command.we;
@@ -258,7 +335,7 @@ module sram_test_driver (
             skew_checked     <= 0;
             done             <= 1'b0;
         end else begin
-            issued_valid     <= issuing && program_q != PROGRAM_UNUSED;
+            issued_valid     <= issuing && known_program(program_q);
             read_issued      <= command.en && !command.we;
             skew_issued      <= command.skew;
             last_issued      <= command.last;

@@ -39,8 +39,38 @@ def result_lines(log):
             if line.split(" = ")[0] in RESULT_NAMES]
 
 
+def run_trace(tmp_path, program):
+    image = tmp_path / "trace.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", "cosim_rtl_bench",
+                    f"-Pcosim_rtl_bench.PROGRAM={program}",
+                    "-Pcosim_rtl_bench.TRACE=1",
+                    "-o", str(image), *map(str, SOURCES)],
+                   check=True, capture_output=True, text=True)
+    log = subprocess.run(["vvp", "-n", str(image)], check=True,
+                         capture_output=True, text=True).stdout
+    return [(kind, speed, int(address), int(data, 16))
+            for _, kind, speed, address, data in
+            (line.split() for line in log.splitlines()
+             if line.startswith("access"))]
+
+
+def checkerboard(address):
+    return 0xAAAA if address % 2 else 0x5555
+
+
+def inverse(address):
+    return checkerboard(address) ^ 0xFFFF
+
+
+def write_then_read(word):
+    return ([("write", "robust", address, word(address)) for address in range(16)]
+            + [("read", "fast", address, word(address) ^ 0xFFFF) for address in range(16)]
+            + [("read", "robust", address, word(address) ^ 0xFFFF) for address in range(16)])
+
+
 # Clean array
-@pytest.mark.parametrize("program, bits", [(0, 1536), (1, 1024), (2, 144)])
+@pytest.mark.parametrize("program, bits", [(0, 1536), (1, 1024), (2, 144),
+                                           (3, 32), (4, 16)])
 def test_clean_array_reads_back(tmp_path, program, bits):
     lines, results = run_bench(tmp_path, PROGRAM=program)
     skew = ["skew_bit_errors = 0", "skew_bits_checked = 32"] if program == 2 else []
@@ -51,7 +81,9 @@ def test_clean_array_reads_back(tmp_path, program, bits):
 # Planted stuck cells
 # Counts by hand: word 5 holds AAAA (checkerboard), 5555 (inverse) and 0020
 # (walking one), and each word is read twice. Word 0 of the read program
-# holds 5AA5 and is read five times on time.
+# holds 5AA5 and is read five times on time. The reference program reads the
+# preset AAAA at address 0 and 5555 at address 15 once each, and the power-up
+# program reads 5AA5 at address 15 once.
 @pytest.mark.parametrize("program, address, bit, value, errors", [
     (0, 5, 3, 0, 2),
     (0, 5, 3, 1, 4),
@@ -60,6 +92,13 @@ def test_clean_array_reads_back(tmp_path, program, bits):
     (1, 5, 5, 1, 2),
     (2, 0, 0, 0, 5),
     (2, 0, 1, 0, 0),
+    (3, 0, 1, 0, 1),
+    (3, 0, 0, 0, 0),
+    (3, 15, 0, 0, 1),
+    (3, 15, 1, 1, 1),
+    (4, 15, 0, 0, 1),
+    (4, 15, 1, 1, 1),
+    (4, 0, 1, 0, 0),
 ])
 def test_stuck_cell_count(tmp_path, program, address, bit, value, errors):
     _, results = run_bench(tmp_path, PROGRAM=program, STUCK_ADDRESS=address,
@@ -74,7 +113,7 @@ def test_floating_dout_is_all_errors(tmp_path):
     assert results["bit_errors"] == 1536
 
 
-@pytest.mark.parametrize("program, bits", [(0, 1536), (2, 144)])
+@pytest.mark.parametrize("program, bits", [(0, 1536), (2, 144), (3, 32), (4, 16)])
 def test_echoed_din_is_all_errors(tmp_path, program, bits):
     _, results = run_bench(tmp_path, PROGRAM=program, ECHO_DIN=1)
     assert results["bits_checked"] == bits
@@ -82,9 +121,46 @@ def test_echoed_din_is_all_errors(tmp_path, program, bits):
 
 
 # An unused select runs nothing and must leave the figures missing.
-def test_unused_program_prints_nothing(tmp_path):
-    lines, _ = run_bench(tmp_path, PROGRAM=3)
+@pytest.mark.parametrize("program", [5, 7])
+def test_unused_program_prints_nothing(tmp_path, program):
+    lines, _ = run_bench(tmp_path, PROGRAM=program)
     assert lines == []
+
+
+# Step lists
+def test_patterns_program_order(tmp_path):
+    assert run_trace(tmp_path, 0) == (write_then_read(checkerboard)
+                                      + write_then_read(inverse)
+                                      + write_then_read(lambda address: 1 << address))
+
+
+# The inverse pattern of the corners program reads each word right after its
+# write, even words fast then robust and odd words robust then fast, and the
+# write takes the speed opposite to the read after it.
+def test_corners_program_order(tmp_path):
+    mode_change = []
+    for address in range(16):
+        first, second = ("fast", "robust") if address % 2 == 0 else ("robust", "fast")
+        word = inverse(address)
+        mode_change += [("write", second, address, word),
+                        ("read", first, address, word ^ 0xFFFF),
+                        ("read", second, address, word ^ 0xFFFF)]
+    trace = run_trace(tmp_path, 1)
+    assert trace == write_then_read(checkerboard) + mode_change
+    speeds = [speed for _, speed, _, _ in trace[48:]]
+    assert all(now != before for before, now in zip(speeds, speeds[1:]))
+    after_write = {trace[step + 1][1] for step in range(48, 96, 3)}
+    assert after_write == {"fast", "robust"}
+
+
+def test_reference_program_order(tmp_path):
+    assert run_trace(tmp_path, 3) == [("read", "fast", 0, 0x5555),
+                                      ("read", "robust", 15, 0xAAAA)]
+
+
+def test_power_up_program_order(tmp_path):
+    assert run_trace(tmp_path, 4) == [("write", "robust", 15, 0x5AA5),
+                                      ("read", "robust", 15, 0xA55A)]
 
 
 # Two-state simulation, as inside d_cosim

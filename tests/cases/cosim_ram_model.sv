@@ -24,6 +24,11 @@ module cosim_ram_model #(
     logic        wrote    = 1'b0;
     logic [15:0] written;
 
+    // Start state of the macro benches
+    initial
+        for (int word = 0; word < 16; word++)
+            memory[word] = word[0] ? 16'h5555 : 16'hAAAA;
+
     // The access completes at the close of the window, while the latched
     // address and data are still stable.
     always @(negedge wl_en) begin

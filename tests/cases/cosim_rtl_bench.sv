@@ -5,13 +5,14 @@
 `timescale 1ns / 1ps
 
 module cosim_rtl_bench #(
-    parameter logic [1:0] PROGRAM       = 2'd0,
+    parameter logic [2:0] PROGRAM       = 3'd0,
     parameter bit         DRIVE_DOUT    = 1'b1,
     parameter bit         ECHO_DIN      = 1'b0,
     parameter bit         ECHO_WRITE    = 1'b0,
     parameter int         STUCK_ADDRESS = -1,
     parameter int         STUCK_BIT     = 0,
-    parameter logic       STUCK_VALUE   = 1'b0
+    parameter logic       STUCK_VALUE   = 1'b0,
+    parameter bit         TRACE         = 1'b0
 );
 
     logic        clk = 1'b0;
@@ -55,6 +56,14 @@ module cosim_rtl_bench #(
         );
 
         assign dout = model_dout;
+    end
+
+    // Access trace, skipping the step from unknown at time zero
+    if (TRACE) begin : trace
+        always @(negedge wl_en)
+            if ($time > 0)
+                $display("access %s %s %0d %h", we_q ? "write" : "read",
+                         speed_q ? "fast" : "robust", addr_q, din_q);
     end
 
     initial begin

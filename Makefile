@@ -104,3 +104,36 @@ $(COLUMN_GDS): layout/column.py
 
 layout-png: $(COLUMN_GDS)
 	klayout -zz -rd gds=$(COLUMN_GDS) -rd png=doc/column_layout.png -r layout/plot.py
+
+# ------------------------------------------------------------------------------
+# Model and datasheet plots
+# ------------------------------------------------------------------------------
+# The model bench at every corner, and the datasheet's plots from the benches'
+# own output. The plots need matplotlib, which CI does not install.
+.PHONY: model plots
+
+MODEL_RUN = $(CHARACTERISATION)/model
+READ_RUN  = $(CHARACTERISATION)/read_ss_cold
+SNM_RUN   = $(CHARACTERISATION)/snm_sf_hot
+
+model: $(COSIM_LIBRARY) layout
+	signoff sim signoff/sram16x16.toml model --corner tt,ss_cold,sf_hot,fs_hot,ff_hot \
+		-j $(CORES) --out $(MODEL_RUN)
+
+$(READ_RUN)/spec/read/ss_cold/read.data: $(COSIM_LIBRARY) $(COLUMN_GDS)
+	signoff sim signoff/sram16x16.toml read --corner ss_cold --out $(READ_RUN)
+
+$(SNM_RUN)/spec/snm/sf_hot/butterfly_q.data:
+	signoff sim signoff/sram16x16.toml snm --corner sf_hot --samples 0 --out $(SNM_RUN)
+
+plots: $(READ_RUN)/spec/read/ss_cold/read.data $(SNM_RUN)/spec/snm/sf_hot/butterfly_q.data
+	python3 scripts/plot_datasheet.py read $(READ_RUN)/spec/read/ss_cold/read.data --vdd 1.62 \
+		--column 0 --out doc/read_ss_cold.png \
+		--title "Read at ss_cold (1.62 V, -40 C), extracted slices in the macro"
+	python3 scripts/plot_datasheet.py butterfly $(SNM_RUN)/spec/snm/sf_hot --out doc/read_butterfly.png \
+		--title "Read butterfly, schematic bitcell, sf_hot (1.62 V, 105 C), nominal"
+	python3 scripts/plot_datasheet.py offset $(CHARACTERISATION)/offset_tt \
+		$(CHARACTERISATION)/offset_ss_cold $(CHARACTERISATION)/offset_ff_hot \
+		--out doc/offset_histogram.png --title "Sense offset, extracted slice, 300 samples, seed 7"
+	python3 scripts/plot_datasheet.py model $(MODEL_RUN) --out doc/model_corners.png \
+		--title "Model against transistors"

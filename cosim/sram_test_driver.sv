@@ -167,13 +167,14 @@ module sram_test_driver (
     endfunction
 
     // Two reads of the preset array and no write, for the model's transistor
-    // reference.
+    // reference. Reset leaves address 0 latched, so both reads change every
+    // address bit, as the model's block timing does.
     function automatic command_t reference_command(input logic [7:0] step);
         command_t command;
         if (step == 8'd0)
-            command = access(READ, FAST, ON_TIME, 4'd0, preset_word(1'b0));
+            command = access(READ, FAST, ON_TIME, 4'd15, preset_word(1'b1));
         else
-            command = access(READ, ROBUST, ON_TIME, 4'd15, preset_word(1'b1));
+            command = access(READ, ROBUST, ON_TIME, 4'd0, preset_word(1'b0));
         command.last = (step == 8'd1);
         return command;
     endfunction

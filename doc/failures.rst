@@ -374,3 +374,79 @@ The row therefore stays unmet with the offset kept.
    With the lighter ``rwl_b`` the planted fault of section 10.4 is no longer
    caught by the ``hold`` bench (``signoff run``, faults check), and it is
    listed as not caught.
+
+11. Power-up
+============
+
+The ``power_up`` bench ramps the macro and bench supplies from 0 to vdd in
+1 us with the sequencer in reset, then writes a word and reads it back. The
+first write and read are right at ss_cold and ff_hot, and the row that no
+wordline, ``wr_en`` or ``sae`` rises above 10 % of the supply is not met.
+
+11.1 Control lines float with the supply
+   The first runs gave 45.5 % at ss_cold (``rwl_b``) and 30.0 % at ff_hot
+   (``sae``) (``signoff sim`` of ``power_up``). Below about 0.6 V of supply no
+   device carries the 0.16 uA that a 100 fF node needs to stay put against a
+   1.6 V/us ramp, so every node sits at a share of the supply set by its
+   capacitance: ``sae`` 0.60 at ss_cold and 0.75 at ff_hot, ``rwl_b`` 0.26,
+   the wordlines 0.19. When the logic wakes, ``wl_track`` still floats high
+   and holds ``pre_bn`` low, so the replica precharge stays off, the
+   detectors read the discharged replica bitlines as tripped and ``rwl_b``
+   pulses to 0.74 V. The drawn slice couples ``sae`` to vdd with 9.8 fF and to
+   vss with 1.8 fF, which sets its share.
+
+11.2 Capacitors toward the reset levels
+   Four attempts added MOS capacitors from the chain nodes of control, replica
+   and decoder to the rail that each must follow. 2/1 um capacitors on every
+   chain node brought ``rwl_b`` to 10.7 %, the wordlines to 9.0 % and
+   ``wr_en`` to 7.5 % at ss_cold, but ``sae`` stayed at 30.2 % (14.8 % at
+   ff_hot), and the read at tt cost 0.78 pJ and 0.34 ns more. 1/0.5 um
+   capacitors on fewer nodes left ``wl_track`` at 0.43 of the supply and
+   ``sae`` at 31.6 and 32.3 %. A low-threshold ``sae`` pull-down on top of the
+   first attempt gave 27.4 % and 10.6 %. No attempt was kept. Holding ``sae``
+   under 0.16 V at ss_cold needs a pull-down that works from 0.27 V of
+   supply, thousands of micrometres wide, or about 300 fF more to vss, about
+   1 pJ a read. The row is listed as not met, and the layout change that
+   would couple ``sae`` to vss in the slice is not tried.
+
+12. Model against the transistors
+=================================
+
+The model bench compares the model's split at ``sae`` with one fast and one
+robust read of the macro with sixteen extracted slices. The row (10 %) is not
+met. The figures below come from ``signoff sim`` of the ``model`` bench at the
+five corners.
+
+12.1 One bitline capacitance
+   The first model integrated the cell current from the bitcell schematic's
+   DC table into one bitline capacitance (36.8 fF at tt, from a slow current
+   ramp on the extracted slice), with the wordline as straight edges through
+   the timing deck's 10 % and 90 % points. Errors, fast and robust: tt 0.5 and
+   2.2 %, ss_cold 9.9 and 12.1 %, sf_hot 4.7 and 2.5 %, fs_hot 17.3 and
+   4.0 %, ff_hot 11.0 and 3.3 %. A replay of one extracted column on the
+   macro's own wordline and ``sae`` showed the cell current within 1 % of the
+   table and the ``sae`` kick at 1.4 mV (fast) and 6.5 mV (robust), so
+   neither is the cause. About 23 fF of the sense input pair's gates sit
+   behind the isolation pfet at 5 to 22 kOhm, so a read of 150 to 300 ps sees
+   mainly the bitline's own 21 fF, and the slow ramp had measured both.
+
+12.2 Bitline and sense input as two nodes
+   The bitline node and the sense input were split, with both capacitances
+   from the ramp by charge balance and the isolation current from a DC table
+   of the drawn device. The model then gave 19.9 % at tt (robust 730 against
+   609 mV) and 20.4 % at ss_cold (fast 162 against 203 mV). At tt the
+   amplifier's tail still holds the previous read's state in the robust read,
+   which costs the macro about 6 % of its robust split, and the model has no
+   history.
+
+12.3 Real cells on the timing deck's row
+   Sixteen bitcells and the extracted wire on the selected rows of the timing
+   deck, and a reference read that changes every address bit as the deck's
+   reads do, moved nothing (worst 20.3 % at ss_cold). The timing deck's
+   control and ``wl_gate`` edges agree with the macro within 3 ps, but its
+   wordline rises about 7 % slower (fs_hot: 0.8 V at 1856 ps against
+   1847 ps) and peaks 5 % lower in fast reads (1.461 against 1.538 V), and the
+   fast split follows that peak steeply. Sixteen extracted slices on the
+   deck's row lower the peak further (1.316 V), so the row's load is not the
+   cause, and the cause is not found. The row stays listed, and the planted
+   fault aimed at it cannot be caught while it fails.

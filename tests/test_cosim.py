@@ -82,7 +82,7 @@ def test_clean_array_reads_back(tmp_path, program, bits):
 # Counts by hand: word 5 holds AAAA (checkerboard), 5555 (inverse) and 0020
 # (walking one), and each word is read twice. Word 0 of the read program
 # holds 5AA5 and is read five times on time. The reference program reads the
-# preset AAAA at address 0 and 5555 at address 15 once each, and the power-up
+# preset 5555 at address 15 and AAAA at address 0 once each, and the power-up
 # program reads 5AA5 at address 15 once.
 @pytest.mark.parametrize("program, address, bit, value, errors", [
     (0, 5, 3, 0, 2),
@@ -154,8 +154,8 @@ def test_corners_program_order(tmp_path):
 
 
 def test_reference_program_order(tmp_path):
-    assert run_trace(tmp_path, 3) == [("read", "fast", 0, 0x5555),
-                                      ("read", "robust", 15, 0xAAAA)]
+    assert run_trace(tmp_path, 3) == [("read", "fast", 15, 0xAAAA),
+                                      ("read", "robust", 0, 0x5555)]
 
 
 def test_power_up_program_order(tmp_path):

@@ -413,9 +413,8 @@ wordline, ``wr_en`` or ``sae`` rises above 10 % of the supply is not met.
 =================================
 
 The model bench compares the model's split at ``sae`` with one fast and one
-robust read of the macro with sixteen extracted slices. The row (10 %) is not
-met. The figures below come from ``signoff sim`` of the ``model`` bench at the
-five corners.
+robust read of the macro with sixteen extracted slices. The figures below come
+from ``signoff sim`` of the ``model`` bench at the five corners.
 
 12.1 One bitline capacitance
    The first model integrated the cell current from the bitcell schematic's
@@ -448,5 +447,17 @@ five corners.
    1847 ps) and peaks 5 % lower in fast reads (1.461 against 1.538 V), and the
    fast split follows that peak steeply. Sixteen extracted slices on the
    deck's row lower the peak further (1.316 V), so the row's load is not the
-   cause, and the cause is not found. The row stays listed, and the planted
-   fault aimed at it cannot be caught while it fails.
+   cause.
+
+12.4 Truncation tolerance of the timing deck
+   The predecoder outputs of the timing deck rose 6 to 7 ps later than the
+   macro's with the same inputs. The macro benches run with XSPICE, which
+   sets the truncation tolerance to 1, and the timing deck ran with the
+   default. With ``trtol=1`` the deck's fast row peaks at 1.542 V against the
+   macro's 1.540 V at fs_hot. Fix: the timing deck sets ``trtol=1``, and its
+   reads are those of the reference program (row 15 fast after row 0, then
+   row 0 robust), because the address before moves the decoder by a few
+   picoseconds. Errors, fast and robust: tt 2.6 and 5.3 %, ss_cold 1.1 and
+   7.1 %, sf_hot 2.4 and 4.4 %, fs_hot 2.2 and 6.6 %, ff_hot 2.0 and 4.1 %.
+   The robust split stays 4 to 7 % high because the macro's amplifier still
+   holds the previous read's state, which the model does not carry.

@@ -76,8 +76,12 @@ ADDRESS_WINDOW        = 2e-9
 ADDRESS_BITS          = 4
 
 # name, selected row, speed, we
-CYCLES = (("fast", 5, 1, 0), ("robust", 10, 0, 0), ("write", 5, 0, 1))
-START_ADDRESS         = 10
+# The decoder's delay depends on the address before, by a few picoseconds
+# that move the peak of a fast read's row by tens of millivolts, so the
+# reads are those of the reference program: row 15 fast after reset leaves
+# row 0 latched, then row 0 robust.
+CYCLES = (("fast", 15, 1, 0), ("robust", 0, 0, 0), ("write", 15, 0, 1))
+START_ADDRESS         = 0
 
 
 # ------------------------------------------------------------------------------

@@ -42,6 +42,10 @@ Xwgate wl_gate 0 wire_span
 * ------------------------------------------------------------------------------
 @LOADS@
 
+* The row of a fast read turns round before it reaches vdd, and its peak
+* moved by 80 mV with the default truncation tolerance, so trtol is 1, as
+* XSPICE sets it in the macro benches.
+.options trtol=1
 .tran 10p @TEND@ 0 50p
 
 .control

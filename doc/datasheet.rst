@@ -1,0 +1,906 @@
+===========================
+SRAM16X16 macro datasheet
+===========================
+
+1. Design
+=========
+
+SRAM16X16 stores 16 words of 16 bits in a 6T array on SKY130 and runs from
+1.62 to 1.98 V over -40 to 105 C. Every bit column has its own StrongARM
+sense amplifier, so a read fires all 16 amplifiers together and there is no
+column multiplexer. A replica bitline of 16 dummy cells in two segments times
+the sense enable (``sae``). Its wordline skips the address decoder, so the
+split at ``sae`` is set by the ratio of replica to bitline capacitance and not
+by the cell current. The speed pin selects the first replica tap (fast mode)
+or the second (robust mode), and robust mode waits for at least twice the
+fast split. Everything after the sequencer's registers is transistors,
+including the replica, the mode selection and the ``sae`` driver.
+
+The macro is placed behind the sequencer (``rtl/sram_sequencer.sv``), which
+registers the request on the rising clock edge and drives the macro's
+control pins. The macro's own pins are listed below
+(``cells/sram16x16.spice``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 8 68
+
+   * - Pin
+     - Direction
+     - Width
+     - Description
+   * - ``a0`` to ``a3``
+     - input
+     - 4
+     - Word address, from the sequencer's ``addr_q``
+   * - ``d0`` to ``d15``
+     - input
+     - 16
+     - Write data, from ``din_q``
+   * - ``we``
+     - input
+     - 1
+     - Write enable, from ``we_q`` (1 writes)
+   * - ``speed``
+     - input
+     - 1
+     - Mode, from ``speed_q`` (1 fast, 0 robust)
+   * - ``pre_n``
+     - input
+     - 1
+     - Precharge release, high for the high phase of an enabled cycle
+   * - ``wl_en``
+     - input
+     - 1
+     - Wordline window, high for the high phase of an enabled cycle
+   * - ``q0`` to ``q15``
+     - output
+     - 16
+     - Read data, held until the next read
+   * - ``vdd``
+     - supply
+     - 1
+     - 1.62 to 1.98 V
+   * - ``vss``
+     - supply
+     - 1
+     - Ground
+
+The sequencer's ports are given in the next table. Every output comes from a
+flip-flop, and the window outputs are cleared by a falling-edge flip-flop,
+never by gating the clock.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 8 68
+
+   * - Port
+     - Direction
+     - Width
+     - Description
+   * - ``clk``
+     - input
+     - 1
+     - Clock, rising edge starts an access
+   * - ``rst_n``
+     - input
+     - 1
+     - Asynchronous reset, active low. Clears every register, holds
+       precharge on and the wordline closed, and leaves robust mode selected
+   * - ``en``
+     - input
+     - 1
+     - Access enable. A cycle with ``en`` low leaves the array precharged
+   * - ``we``
+     - input
+     - 1
+     - Write enable
+   * - ``speed``
+     - input
+     - 1
+     - Mode for this access (1 fast, 0 robust)
+   * - ``addr``
+     - input
+     - 4
+     - Word address
+   * - ``din``
+     - input
+     - 16
+     - Write data
+   * - ``addr_q``, ``din_q``, ``we_q``, ``speed_q``
+     - output
+     - 22
+     - Registered request, to ``a``, ``d``, ``we`` and ``speed``
+   * - ``pre_n``, ``wl_en``
+     - output
+     - 2
+     - Access window, to the macro pins of the same name
+
+2. Operation
+============
+
+At the rising clock edge the sequencer raises ``pre_n`` and ``wl_en`` and
+changes the registered address. Precharge turns off, and the row gate
+(``wl_gate``) opens once the address has settled at the predecoders. In a
+read the replica wordline ``rwl`` discharges segment A while the decoded row
+discharges one bitline of each column. The tap selected by ``speed`` raises
+``sae`` and closes the row, which bounds the bitline swing. The amplifiers
+decide and set their output latches, which hold ``q`` through precharge,
+writes and idle cycles. In a write the write drivers pull one bitline of each
+column low, ``sae`` stays low and the row stays open until the falling edge.
+At the falling edge ``pre_n`` and ``wl_en`` fall, precharge restores the
+bitlines and both replica segments once ``rwl`` and the write enable are low,
+and ``sae`` falls.
+
+The waveform below shows a read followed by a write.
+
+.. code-block:: text
+
+                 read (speed = 1)                 write
+    clk      ___/~~~~~~~~~~~~~~~~~~~~\__________/~~~~~~~~~~~~~~~~~~~~\_________
+    pre_n    ___/~~~~~~~~~~~~~~~~~~~~\__________/~~~~~~~~~~~~~~~~~~~~\_________
+    wl_en    ___/~~~~~~~~~~~~~~~~~~~~\__________/~~~~~~~~~~~~~~~~~~~~\_________
+    a, we    ===X== A, read ======================X== B, write ================
+    pre_b    ____/~~~~~~~~~~~~~~~~~~~~\__________/~~~~~~~~~~~~~~~~~~~~\________
+    wl[A]    __________/~~~~~\______________________________________________
+    wl[B]    _____________________________________________/~~~~~~~~~~~~\____
+    sae      _______________/~~~~~~~~~\_____________________________________
+    wr_en    _____________________________________________/~~~~~~~~~~~~\____
+    q        ===================X== word A ===================================
+
+The plot below is a fast and a robust read at ss_cold from the ``read``
+bench, with sixteen extracted slices in the macro (run R of section 7). The
+time axis starts where ``wl_en`` rises, and the row opens about 2 ns later at
+this corner.
+
+.. image:: read_ss_cold.png
+
+At power-up the sequencer must be held in reset, with the clock low, until the
+supply has settled. The ``power_up`` bench ramps the supply from 0 to vdd in
+1 us at ss_cold and ff_hot, and the first write and read after it are right
+at both. During the ramp the control lines float with the supply
+(section 11), so no access may start before it has settled.
+
+3. Modes
+========
+
+The ``speed`` pin is sampled with the request, so the mode can change from
+one access to the next. Fast mode serves line-rate lookups. Robust mode waits
+for the second replica tap and is meant for boot, low supply and cold.
+Reset selects robust mode. The ``corners`` bench changes ``speed`` at every
+step of its inverse pattern and reads each word in the cycle right after its
+write, in both modes, with no bit wrong at any corner (run S).
+
+Read access runs from the 50% crossing of the first registered address bit at
+the macro pins to the 50% crossing of the last ``q`` bit to change, in a read
+that changes every address and data bit. The split is the bitline
+differential at the 50% point of ``sae``, the least over the 16 columns and
+both data values, reads right after a write included. Energy is the charge
+drawn from the macro's own supply over one cycle, times the supply, averaged
+over the fast reads. In the benches each ``q`` drives a kit buffer and
+10 fF of wire. The figures at each corner are listed below, all with sixteen
+extracted slices in the macro and a 10 ns cycle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Supply (V)
+     - Temp. (C)
+     - Split fast (mV)
+     - Split robust (mV)
+     - Access fast (ns)
+     - Access robust (ns)
+     - Energy fast (pJ)
+     - Run
+   * - tt
+     - 1.80
+     - 25
+     - 221
+     - 620
+     - 2.48
+     - 2.57
+     - 11.69
+     - S
+   * - ss_cold
+     - 1.62
+     - -40
+     - 197
+     - 815
+     - 3.65
+     - 3.81
+     - 9.23
+     - S, energy R
+   * - sf_hot
+     - 1.62
+     - 105
+     - 196
+     - 560
+     - 3.12
+     - 3.22
+     - 9.39
+     - S, energy R
+   * - fs_hot
+     - 1.62
+     - 105
+     - 196
+     - 421
+     - 3.20
+     - 3.30
+     - 9.99
+     - S, energy R
+   * - ff_hot
+     - 1.98
+     - 105
+     - 247
+     - 595
+     - 1.96
+     - 2.04
+     - 15.22
+     - S, energy R
+
+The robust split is 2.1 to 4.1 times the fast split, and robust access is
+0.08 to 0.16 ns longer than fast access. Robust-mode energy is not measured.
+
+4. Clock
+========
+
+The minimum clock high phase is 3.0 ns, set at ss_cold. At 2.4 ns the falling
+edge closed ``rwl`` before segment B tripped, no robust ``sae`` fired, and the
+outputs kept the previous word. A read at a 3.0 ns high phase in a 10 ns
+cycle (run H) read every bit right, with a split of 194 mV fast and 1191 mV
+robust and access of 3.66 ns and 3.92 ns. That run came before segment B's
+wordline load was corrected (Design failures, section 10.5), which shortened
+robust reads.
+
+The benches use the clock periods below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Period (ns)
+     - High phase (ns)
+     - Use
+   * - ``read``
+     - 10
+     - 5.0
+     - Split, access and energy
+   * - ``patterns``, ``corners``
+     - 6
+     - 3.2
+     - Function, bits read wrong
+   * - ``high_phase``
+     - 10
+     - 3.0
+     - Minimum high phase
+
+No minimum period is stated. After a read the sense amplifier's reset leaves
+the bitlines up to 0.22 V apart, and a 2.6 ns low phase does not equalize
+them at ss_cold, so the split and access figures hold at the 10 ns cycle.
+
+5. Energy by block
+==================
+
+The energy of each block in a fast read at tt is given below (run E). Each
+block has its own supply in this deck, so the column is simulated as its
+schematic with the drawn slice's wiring added as loads on the nets between
+blocks. The wiring inside each amplifier (about 10 fF on each latch node and
+7 fF on each input pair drain) is not in this deck. Its total is 3.1 pJ below
+the 11.69 pJ of the ``read`` bench with extracted slices, and the ``read``
+bench's figure is the one held to the specification.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Energy (pJ)
+   * - Sense amplifiers, 16
+     - 4.420
+   * - Control, including the ``sae`` driver
+     - 3.133
+   * - Decoder and wordlines
+     - 0.437
+   * - Bitline precharge
+     - 0.267
+   * - Replica
+     - 0.225
+   * - Write drivers
+     - 0.073
+   * - Bitcells
+     - 0.0002
+   * - Total
+     - 8.555
+
+6. Area
+=======
+
+The column slice is drawn (``layout/column.py``) and holds sixteen bitcells,
+precharge, write driver and sense amplifier.
+
+.. image:: column_layout.png
+
+The drawn figures and the estimates for the undrawn blocks are listed below.
+The slices abut at a 4.16 um pitch, and shapes on the shared edges reach
+0.185 um past it on each side. The estimates scale the slice's own density
+(472.7 um2 of pitch area for 146 devices and 118.7 um of device width) by each
+block's device count and by its total width, and take the larger. The
+sequencer's figure is the fixed die of its flow, which is sized for its 49
+pins and not for its 26 flip-flops.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Devices
+     - Device width (um)
+     - Size (um)
+     - Area (um2)
+     - Basis
+   * - Column slice
+     - 146
+     - 118.7
+     - 4.53 x 113.62
+     - 514.7
+     - drawn
+   * - Array, 16 slices
+     - 2,336
+     - 1,898.7
+     - 66.93 x 113.62
+     - 7,605
+     - drawn slice, abutted
+   * - Decoder
+     - 208
+     - 337.5
+     -
+     - 1,340
+     - estimate, by width
+   * - Control
+     - 70
+     - 170.5
+     -
+     - 680
+     - estimate, by width
+   * - Replica
+     - 95
+     - 56.5
+     -
+     - 310
+     - estimate, by count
+   * - Sequencer
+     - 26 flip-flops
+     -
+     - 70 x 70
+     - 4,900
+     - flow die
+   * - Total
+     -
+     -
+     -
+     - 14,835
+     - estimate, no routing between blocks
+
+7. Figures and their sources
+============================
+
+Every figure below names its run. The runs are listed first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - Run
+     - Command
+     - Scope
+   * - S
+     - ``.ci/run`` of commit ``4110379`` (``signoff run`` of
+       ``signoff/sram16x16.toml`` and ``signoff/column.toml``)
+     - Every row at every corner of its configuration
+   * - M
+     - ``make offset-mismatch``
+     - ``offset`` bench, 300 samples, seed 7, extracted slice at tt,
+       ss_cold and ff_hot
+   * - H
+     - ``make high-phase``
+     - Read at a 3.0 ns high phase, ss_cold
+   * - X
+     - ``make crossings``
+     - Shortest benches at the four crossings (section 9)
+   * - E
+     - ``signoff sim benches/energy.toml energy --corner tt`` (the
+       ``make energy`` run)
+     - Energy of each block, tt, on the circuits of ``c052121``
+   * - R
+     - ``signoff sim signoff/sram16x16.toml read --corner C``, and ``snm``
+       with ``--samples 0`` at sf_hot
+     - ``read`` bench at ss_cold, sf_hot, fs_hot and ff_hot, and the nominal
+       butterfly, on the circuits of ``c052121``. The reads repeat the split
+       and access figures of run S to the digits printed here.
+
+The specification's rows are listed below. Run S labels every row of the
+models configuration "schematic" in its own table, although its offset and
+macro benches simulate the extracted column, as the pending list records.
+The source column below therefore says where the column was extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 16 22 6 8
+
+   * - Row
+     - Limit
+     - Figure
+     - Corner
+     - Source
+     - Run
+     - Status
+   * - Sense amplifier offset sigma
+     - at most 6 mV
+     - 4.24 mV
+     - tt, 30 samples
+     - extracted slice
+     - S
+     - met
+   * - Bitline split at ``sae``, fast
+     - at least 50 mV
+     - 196 mV
+     - fs_hot
+     - extracted slice in the macro
+     - S
+     - met
+   * - Bitline split at ``sae``, robust
+     - at least 100 mV
+     - 421 mV
+     - fs_hot
+     - extracted slice in the macro
+     - S
+     - met
+   * - Read access, fast
+     - at most 4 ns
+     - 3.65 ns
+     - ss_cold
+     - extracted slice in the macro
+     - S
+     - met
+   * - Read access, robust
+     - at most 7 ns
+     - 3.81 ns
+     - ss_cold
+     - extracted slice in the macro
+     - S
+     - met
+   * - Read SNM
+     - at least 100 mV
+     - 326 mV
+     - sf_hot, sample 18 of 30
+     - schematic cell
+     - S
+     - met
+   * - Read energy, fast
+     - at most 6 pJ
+     - 11.69 pJ
+     - tt
+     - extracted slice in the macro
+     - S
+     - missed
+   * - Hold leakage (stretch)
+     - at most 2 uA
+     - 0.037 uA
+     - ff_hot
+     - schematic cells
+     - S
+     - met
+   * - Model split error
+     - at most 10 %
+     - 7.1 %
+     - ss_cold, robust
+     - model against extracted slice in the macro
+     - S
+     - met
+   * - Model read failure, fast (stretch)
+     - at most 1e-9
+     - 4e-54
+     - ss_cold
+     - model
+     - S
+     - met
+   * - Patterns, both modes, bits wrong
+     - 0 of at least 1536
+     - 0 of 1536
+     - tt
+     - extracted slice in the macro
+     - S
+     - met
+   * - Checkerboard and inverse, both modes, bits wrong
+     - 0 of at least 1024
+     - 0 of 1024
+     - every corner
+     - extracted slice in the macro
+     - S
+     - met
+   * - Sequencer bench
+     - 0 failures, at least 200 checks
+     - 0 of 60602
+     - RTL
+     - logic
+     - S
+     - met
+   * - Sequencer reset test
+     - 0 unknown outputs
+     - 0
+     - RTL, Icarus
+     - logic
+     - S
+     - met
+   * - Sequencer slack, slow and fast, 5% derate
+     - at least 0 ns
+     - 0.206 ns (hold, fast)
+     - routed
+     - logic
+     - S
+     - met
+   * - Sequencer routing violations
+     - 0
+     - 0
+     - routed
+     - logic
+     - S
+     - met
+   * - Slice DRC (KLayout and Magic) and LVS
+     - 0 errors, match
+     - 0, match
+     -
+     - drawn slice
+     - S
+     - met
+
+The project's own rows cover cases from the design review. Their figures are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 12 16 20 6
+
+   * - Row
+     - Limit
+     - Figure
+     - Corner
+     - Source
+     - Run
+   * - Write trip point, every sample
+     - at least 0 mV
+     - 452 mV
+     - fs_hot, 30 samples
+     - schematic cell
+     - S
+   * - Write margin sigma over mean
+     - at most 0.2
+     - 0.036
+     - fs_hot, 30 samples
+     - schematic cell
+     - S
+   * - Read bench, bits wrong
+     - 0
+     - 0
+     - every corner
+     - extracted slice in the macro
+     - S
+   * - Address, ``we`` and ``din`` 0.35 ns behind ``wl_en``, bits wrong
+     - 0
+     - 0
+     - every corner
+     - extracted slice in the macro
+     - S
+   * - Routed address behind ``wl_en``
+     - at most 0.35 ns
+     - -0.037 ns
+     - routed
+     - logic
+     - S
+   * - Extra ``sae`` pulses in a 20 us high phase
+     - 0
+     - 0
+     - ff_hot
+     - schematic control and replica, slice wiring as loads
+     - S
+   * - Sense threshold with no mismatch, previous output 0
+     - within 2 mV
+     - 0.55 mV
+     - ss_cold
+     - extracted slice
+     - S
+   * - Sense threshold with no mismatch, previous output 1
+     - within 2 mV
+     - 0.20 mV
+     - tt
+     - extracted slice
+     - S
+   * - Highest wordline, ``wr_en`` or ``sae`` during a 1 us supply ramp
+     - at most 10 % of vdd
+     - 45.5 % (``rwl_b``)
+     - ss_cold
+     - extracted slice in the macro
+     - S
+   * - First write and read after the ramp, bits wrong
+     - 0 of at least 16
+     - 0 of 16
+     - ss_cold, ff_hot
+     - extracted slice in the macro
+     - S
+
+The characterisation figures outside CI are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Value
+     - Source and run
+   * - Offset sigma, 300 samples
+     - 3.65 mV tt, 3.11 mV ss_cold, 4.19 mV ff_hot
+     - extracted slice, M
+   * - Read SNM, nominal cell
+     - 369 mV at sf_hot
+     - schematic cell, R
+   * - Minimum clock high phase
+     - 3.0 ns at ss_cold
+     - extracted slice in the macro, H
+   * - Energy by block
+     - section 5
+     - schematic column with slice wiring as loads, E
+   * - Fast read energy at ss_cold, sf_hot, fs_hot and ff_hot
+     - section 3
+     - extracted slice in the macro, R
+
+The offsets of the 300-sample runs are plotted below.
+
+.. image:: offset_histogram.png
+
+The butterfly of the nominal cell at sf_hot, the worst corner for read SNM,
+is plotted below with the largest square of each lobe.
+
+.. image:: read_butterfly.png
+
+8. Eight-sigma margin
+=====================
+
+The specification asks that the sense amplifier decide every read with at
+least eight sigma of its own offset. The margin below is the fast split, less
+the systematic offset, in sigmas of the offset. The transistor column takes
+the least fast split of the ``read`` bench (run S) over the 300-sample sigma
+of the extracted slice (run M) where that run exists, and over the 30-sample
+sigma of the model bench's own extracted-slice samples at the corner
+otherwise. The model column is the model bench's ``margin_fast_sigma`` (run S),
+from the model's split and its 30 offset samples at the corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Split fast (mV)
+     - Offset sigma (mV)
+     - Sigma source
+     - Margin, transistors (sigma)
+     - Margin, model (sigma)
+   * - tt
+     - 221
+     - 3.65
+     - M, 300 samples
+     - 60
+     - 50.5
+   * - ss_cold
+     - 197
+     - 3.11
+     - M, 300 samples
+     - 63
+     - 56.7
+   * - sf_hot
+     - 196
+     - 4.57
+     - model bench, 30 samples
+     - 43
+     - 42.8
+   * - fs_hot
+     - 196
+     - 4.90
+     - model bench, 30 samples
+     - 40
+     - 40.0
+   * - ff_hot
+     - 247
+     - 4.19
+     - M, 300 samples
+     - 59
+     - 51.4
+
+Every corner holds at least 40 sigma, five times the specification's eight.
+The systematic offset is within 0.55 mV at every corner (rows
+``offset_systematic_prev0`` and ``offset_systematic_prev1``), so it moves no
+margin by more than 0.2 sigma.
+
+
+9. Corner crossings
+===================
+
+The sign-off corners pair slow transistors with low supply and cold, and fast
+transistors with high supply and heat. Each block's shortest bench was also
+run at the crossings that the specification's ranges allow (run X), and the
+results are given below. The full record is in Corner crossings, section 2.
+The bitcell rows use 30 samples of the schematic cell, the offset is the
+extracted slice's threshold with no mismatch, and the read figures come from
+the macro with sixteen extracted slices.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold_rc_low
+     - ff_hot_low_supply
+     - ff_cold
+     - ss_hot_high_supply
+   * - Transistors, supply, temperature
+     - ss, 1.62 V, -40 C
+     - ff, 1.62 V, 105 C
+     - ff, 1.98 V, -40 C
+     - ss, 1.98 V, 105 C
+   * - Read SNM, worst sample (mV)
+     - 395
+     - 363
+     - 460
+     - 448
+   * - Write trip point, worst sample (mV)
+     - 547
+     - 555
+     - 754
+     - 659
+   * - Sense threshold, previous 0 / 1 (mV)
+     - 0.55 / 0.10
+     - 0.15 / 0.10
+     - 0.15 / 0.20
+     - 0.15 / 0.10
+   * - Split fast / robust (mV)
+     - 197 / 815
+     - 190 / 505
+     - 208 / 748
+     - 253 / 543
+   * - Access fast / robust (ns)
+     - 3.65 / 3.81
+     - 2.68 / 2.77
+     - 1.70 / 1.77
+     - 2.61 / 2.71
+   * - Read and skew bits wrong
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Read energy (pJ)
+     - 9.23
+     - 9.74
+     - 13.80
+     - 14.98
+
+Every figure meets its row at every crossing except the read energy, which
+binds at tt only.
+
+
+10. Model
+=========
+
+The Python model (``model/``, numpy and scipy) stands in for the transistors.
+Its signal-flow view (after Efficient Verification and Virtual Prototyping of
+Analog and Mixed-Signal IP and SOCs Using Behavioral Models, section 2.3)
+integrates the cell read current into the bitline and the sense input behind
+its isolation device over the selected row's waveform, up to ``sae``, and adds
+the decoder, replica, ``sae`` and sense path delays for the access time. It
+also gives the write and precharge windows, and ``signal_flow.Macro`` steps
+through a sequence of reads and writes. Its statistical view (after Variability
+Aware SVM Macromodel based Design Centering of Analog Circuits, section 3,
+with a fitted model in place of repeated circuit runs) fits normal
+distributions to 256 sampled cell currents and 30 sampled offsets of the
+extracted slice, adds the sense noise and the replica's own spread, and
+integrates the read-failure probability of one bit read in log space, far
+below what sampling can reach. A test holds the fits against the sampled cells
+and offsets. The noise is an estimate: ``.noise`` on the extracted sense
+amplifier, biased part-way into its evaluation, integrated over the decision
+bandwidth, because ngspice has no periodic noise analysis.
+
+Every parameter comes from block decks that the ``model`` bench runs at the
+corner through the sign-off's header and netlist: the bitcell schematic for the
+read current, the extracted slice for the bitline, sense input, wordline and
+``sae`` loads, the offset samples and the noise, and the control, replica and
+decoder schematics for the timing. The bench then simulates one fast and one
+robust read of the macro with sixteen extracted slices as its reference. The
+figures at each corner are listed below (run S).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Split fast, model / transistors (mV)
+     - Split robust, model / transistors (mV)
+     - Split error (%)
+     - Access fast, model (ns)
+     - Fast read failure, model
+     - Noise estimate (mV)
+   * - tt
+     - 221 / 227
+     - 637 / 605
+     - 5.3
+     - 2.51
+     - 2e-124
+     - 1.29
+   * - ss_cold
+     - 201 / 199
+     - 857 / 800
+     - 7.1
+     - 3.72
+     - 4e-54
+     - 2.95
+   * - sf_hot
+     - 196 / 201
+     - 579 / 555
+     - 4.4
+     - 3.14
+     - 6e-85
+     - 3.45
+   * - fs_hot
+     - 197 / 201
+     - 446 / 418
+     - 6.6
+     - 3.22
+     - 7e-89
+     - 2.65
+   * - ff_hot
+     - 251 / 256
+     - 618 / 594
+     - 4.1
+     - 1.99
+     - 1e-175
+     - 1.41
+
+The split error is the worse mode's and meets the 10 % row at every corner.
+The robust split is 4 to 7 % high because the macro's amplifier still holds
+the previous read's state in the reference's second read, which the model does
+not carry. The fast read-failure probability is at most 4e-54 per bit read,
+set at ss_cold by the tail of the fitted cell current, against the stretch
+row's 1e-9. It rests on the normal fit far beyond the sampled range.
+
+.. image:: model_corners.png
+
+
+11. Not met and not built
+=========================
+
+The items below stand in ``signoff/pending``, so the sign-off ends SIGNOFF
+OPEN.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - State
+   * - Read energy
+     - 11.69 pJ at tt against 6 pJ with extracted slices, and 7.075 pJ on
+       the schematic after three recorded attempts (Design failures,
+       sections 5.2 and 9). The amplifiers take 278 fJ each with the offset
+       kept, and the slice's wiring adds the rest.
+   * - Power-up
+     - The first write and read after a 1 us supply ramp are right at
+       ss_cold and ff_hot, but ``rwl_b`` reaches 45.5 % of the supply at
+       ss_cold and ``sae`` 30.0 % at ff_hot against 10 %. The lines float at
+       a share of the supply set by their capacitance until about 0.6 V, and
+       the slice couples ``sae`` mostly to vdd (Design failures, section 11).
+   * - Planted replica fault
+     - The fault that lets the replica tap close ``rwl`` is not caught,
+       since segment B's wordline carries 1.2 fF in place of a whole row's
+       20 fF (Design failures, section 10.5).
+   * - Bitline recovery
+     - No row covers a cycle shorter than 10 ns (section 4).
+   * - March self-test, multiplexed bank
+     - Placed in a later release by the specification, not built.
+   * - Sign-off labels
+     - The sign-off's table labels the models configuration's rows
+       "schematic" although the column is extracted. A macro run on the
+       column schematic stops, because the initial state names extracted
+       nodes, and that stands in as the check.

@@ -32,7 +32,7 @@ macro bench simulates sixteen of its extracted netlists. The top level
 
 ## 2. Results
 
-The figures below come from one `.ci/run` of commit `c052121` in a fresh
+The figures below come from one `.ci/run` of commit `4110379` in a fresh
 clone with an empty HOME (`signoff run` of both configurations). Every macro
 bench simulates sixteen extracted slices (Magic's extraction of the drawn
 slice, with wiring capacitance), the control, replica and decoder schematics
@@ -52,8 +52,8 @@ given.
 | Read SNM | ≥ 100 mV | 326 mV | sf_hot, sample 18 | schematic cell | met |
 | Read energy, fast | ≤ 6 pJ | 11.69 pJ | tt | extracted slice in the macro | missed |
 | Hold leakage (stretch) | ≤ 2 uA | 0.037 uA | ff_hot | schematic cells | met |
-| Model split error | ≤ 10 % | | | | model not built |
-| Model read failure, fast (stretch) | ≤ 1e-9 | | | | model not built |
+| Model split error | ≤ 10 % | 7.1 % | ss_cold, robust | model against extracted slice in the macro | met |
+| Model read failure, fast (stretch) | ≤ 1e-9 | 4e-54 | ss_cold | model | met |
 | Patterns, both modes | 0 of 1536 bits wrong | 0 | tt | extracted slice in the macro | met |
 | Checkerboard and inverse, both modes | 0 of 1024 bits wrong | 0 | every corner | extracted slice in the macro | met |
 | Sequencer bench | 0 failures, ≥ 200 checks | 0 of 60602 | RTL | | met |
@@ -72,8 +72,8 @@ macro, 10 ns cycle).
 | fs_hot | 196 | 421 | 3.20 | 3.30 |
 | ff_hot | 247 | 595 | 1.96 | 2.04 |
 
-The project adds rows of its own for cases from the design review. They were
-met in the same run.
+The project adds rows of its own for cases from the design review and for
+power-up. Every one was met in the same run except the power-up peak.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
@@ -85,17 +85,51 @@ met in the same run.
 | Extra `sae` pulses in a 20 us high phase | 0 | 0 | ff_hot | schematic control and replica, slice wiring as loads |
 | Sense threshold with no mismatch, previous output 0 | within ±2 mV | 0.55 mV | ss_cold | extracted slice |
 | Sense threshold with no mismatch, previous output 1 | within ±2 mV | 0.20 mV | tt | extracted slice |
+| Highest wordline, `wr_en` or `sae` during a 1 us supply ramp | ≤ 10 % of vdd | 45.5 % (`rwl_b`) | ss_cold | extracted slice in the macro |
+| First write and read after the ramp, bits wrong | 0 of ≥ 16 | 0 of 16 | ss_cold, ff_hot | extracted slice in the macro |
 
-The read energy stays above its limit. On the schematic the best design that
-keeps the offset took 7.075 pJ at tt, and the drawn slice's wiring on `sae`
-and inside each amplifier raises it to 11.69 pJ (Design failures, sections 9
-and 10). It stands in `signoff/pending`, which CI prints, with the parts of the
-third release. So does the planted fault that lets the replica tap close
-`rwl`, which the hold bench no longer catches since segment B's wordline
-carries its own load and not a whole row's (Design failures, section 10.5).
-The sign-off ends SIGNOFF OPEN.
+Three items stay open in `signoff/pending`, which CI prints, so the sign-off
+ends SIGNOFF OPEN. The read energy stays above its limit: on the schematic the
+best design that keeps the offset took 7.075 pJ at tt, and the drawn slice's
+wiring on `sae` and inside each amplifier raises it to 11.69 pJ (Design
+failures, sections 9 and 10). During a 1 us supply ramp the control lines
+float at a share of the supply set by their capacitance until about 0.6 V,
+and the slice couples `sae` mostly to vdd, so `rwl_b` reaches 45.5 % at
+ss_cold and `sae` 30.0 % at ff_hot against 10 %. Four recorded attempts in
+control, replica and decoder are in Design failures, section 11. The
+planted fault that lets the replica tap close `rwl` is not caught since
+segment B's wordline carries its own load and not a whole row's (Design
+failures, section 10.5).
 
-### 2.1 Characterisation outside CI
+### 2.1 Model
+
+The Python model (`model/`, numpy and scipy) stands in for the transistors.
+Its signal-flow view integrates the cell read current into the bitline and
+the sense input behind its isolation device over the selected row's waveform
+up to `sae`, and sums the decoder, replica, `sae` and sense delays for the
+access. Its statistical view fits the sampled cell currents and offsets and
+integrates the read-failure probability of one bit read. Every parameter
+comes from block decks that the `model` bench runs at the corner, and the same
+bench reads the macro once in each mode as its reference. The figures below
+come from the run of section 2; the noise is an estimate from `.noise`, since
+ngspice has no periodic noise analysis.
+
+| Corner | Split fast, model / transistors (mV) | Split robust, model / transistors (mV) | Error (%) | Fast read failure | Noise estimate (mV) |
+|---|---|---|---|---|---|
+| tt | 221 / 227 | 637 / 605 | 5.3 | 2e-124 | 1.29 |
+| ss_cold | 201 / 199 | 857 / 800 | 7.1 | 4e-54 | 2.95 |
+| sf_hot | 196 / 201 | 579 / 555 | 4.4 | 6e-85 | 3.45 |
+| fs_hot | 197 / 201 | 446 / 418 | 6.6 | 7e-89 | 2.65 |
+| ff_hot | 251 / 256 | 618 / 594 | 4.1 | 1e-175 | 1.41 |
+
+The planted fault `bitcell_access_short` draws the bitcell schematic's access
+devices at the minimum length while the drawn slice keeps 0.35 um. The model
+takes its cell current from the schematic cell, so its split parts from the
+macro's by 61 to 116 % over the corners, and the fault is caught in the same
+run. The datasheet,
+`doc/datasheet.rst`, gives every figure with its source and run.
+
+### 2.2 Characterisation outside CI
 
 These runs are make targets, run on the same tree (the offset runs before
 the last change of the `sae` driver and the function benches' clock, which
@@ -146,14 +180,19 @@ The characterisation runs outside CI are make targets, each writing under
 | `make high-phase` | read program at the minimum clock high phase, ss_cold |
 | `make crossings` | each block's shortest bench at the crossings of supply, temperature and passives |
 | `make energy` | read energy of each block on its own supply, tt |
+| `make model` | model bench at the five corners |
+| `make plots` | the datasheet's plots from the benches' output (needs matplotlib) |
 
 ## 4. Run time
 
-The CI run of section 2 took 24 minutes on 8 cores, with six runs at a time,
-and 118.4 CPU-minutes (user plus system time of `.ci/run`, which it prints at
-its end). A 2-core machine therefore needs about 70 minutes, within CI's
-120. The longest single run is the
-`patterns` bench at tt, 147 cycles of 6 ns. A macro run spends about 10 s
+The CI run of section 2 took 45 minutes on 8 cores, with six runs at a time,
+and 171.3 CPU-minutes (user plus system time of `.ci/run`, which it prints at
+its end), within the budget of 180. A 2-core machine therefore needs about
+90 minutes, within CI's 120. The longest single run is the `patterns` bench
+at tt, 147 cycles of 6 ns. The `model` bench takes about 3.8 CPU-minutes a
+corner, 75 s of block decks and the rest its two reference reads of the
+macro, and runs ten times, because the planted fault aimed at it reruns it
+at every corner. A macro run spends about 10 s
 expanding the kit's device models and about 25 s on its operating point
 before the first time step, and holds about 2.5 GB. The function benches
 (`patterns`, `corners`) run a 6 ns cycle with `bypass` and the standard SPICE

@@ -44,13 +44,8 @@ def read_curve(path, forced_node, follower_node):
 # ------------------------------------------------------------------------------
 # Largest squares
 # ------------------------------------------------------------------------------
-def lobes(q_forced, qb_follower, qb_forced, q_follower):
-    """Sides of the largest squares in both lobes, in volts.
-
-    A square inscribed in a lobe has opposite corners on the two curves along
-    a line of slope one, so its side is the difference in q between the
-    curves at equal q - qb. A lobe that has closed gives zero or less.
-    """
+def diagonal(q_forced, qb_follower, qb_forced, q_follower):
+    """Both curves' q along lines of slope one, at each q - qb of the grid."""
     offset_a = q_forced - qb_follower
     offset_b = q_follower - qb_forced
     order_a = np.argsort(offset_a)
@@ -63,6 +58,17 @@ def lobes(q_forced, qb_follower, qb_forced, q_follower):
     grid = np.linspace(low, high, 4001)
     q_a = np.interp(grid, offset_a[order_a], q_forced[order_a])
     q_b = np.interp(grid, offset_b[order_b], q_follower[order_b])
+    return grid, q_a, q_b
+
+
+def lobes(q_forced, qb_follower, qb_forced, q_follower):
+    """Sides of the largest squares in both lobes, in volts.
+
+    A square inscribed in a lobe has opposite corners on the two curves along
+    a line of slope one, so its side is the difference in q between the
+    curves at equal q - qb. A lobe that has closed gives zero or less.
+    """
+    _, q_a, q_b = diagonal(q_forced, qb_follower, qb_forced, q_follower)
     gap = q_a - q_b
     return float(gap.max()), float(-gap.min())
 

@@ -12,6 +12,8 @@ from pathlib import Path
 
 import numpy as np
 
+from measure.read import crossings
+
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches" / "model"
 WIRES = ROOT / "cells" / "wires.spice"
@@ -178,16 +180,6 @@ def header_temperature(header):
 # ------------------------------------------------------------------------------
 # Waveform measures
 # ------------------------------------------------------------------------------
-def crossings(time, values, level, direction=0):
-    """Times at which values cross level, rising (1), falling (-1) or both (0)."""
-    above = values > level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    if direction:
-        index = index[above[index + 1] == (direction > 0)]
-    span = values[index + 1] - values[index]
-    return time[index] + (level - values[index]) * (time[index + 1] - time[index]) / span
-
-
 def crossing(time, values, level, direction, start, stop, what):
     """The first crossing within [start, stop), which must exist."""
     found = crossings(time, values, level, direction)

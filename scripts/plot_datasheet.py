@@ -131,17 +131,10 @@ def largest_squares(q_forced, qb_follower, qb_forced, q_follower):
     q_b, and the square with those points as opposite corners has side
     |q_a - q_b|. The sides agree with measure.snm.lobes.
     """
-    offset_a = q_forced - qb_follower
-    offset_b = q_follower - qb_forced
-    order_a = np.argsort(offset_a)
-    order_b = np.argsort(offset_b)
-    low = max(offset_a.min(), offset_b.min())
-    high = min(offset_a.max(), offset_b.max())
-    if high <= low:
-        raise PlotError("the two curves share no diagonal")
-    grid = np.linspace(low, high, 4001)
-    q_a = np.interp(grid, offset_a[order_a], q_forced[order_a])
-    q_b = np.interp(grid, offset_b[order_b], q_follower[order_b])
+    try:
+        grid, q_a, q_b = snm_measure.diagonal(q_forced, qb_follower, qb_forced, q_follower)
+    except MeasureError as error:
+        raise PlotError(str(error)) from error
     gap = q_a - q_b
 
     squares = []

@@ -461,3 +461,19 @@ from ``signoff sim`` of the ``model`` bench at the five corners.
    7.1 %, sf_hot 2.4 and 4.4 %, fs_hot 2.2 and 6.6 %, ff_hot 2.0 and 4.1 %.
    The robust split stays 4 to 7 % high because the macro's amplifier still
    holds the previous read's state, which the model does not carry.
+
+12.5 Block decks of the model bench
+   Thirty extracted slices in one offset deck cost four times the CPU of
+   thirty single runs, because the deck takes the union of every slice's
+   time points, so each offset sample is its own run with its own seed
+   (ngspice keeps the first seed option that it reads, so the sample's seed
+   comes ahead of the header). A plain bisection clustered nine of thirty
+   thresholds in one 0.125 mV bin because the output latch keeps the previous
+   decision, so the search ends in a rising and a falling 1 mV staircase
+   whose thresholds are averaged. With the offset bench's 0.8 ns ``sae`` pulse
+   small splits at ss_cold were not decided before the reset, so the model's
+   offset deck holds ``sae`` for 1.8 ns, as the macro's high phase does. The
+   ``offset`` bench of the sign-off keeps its 0.8 ns pulse at tt. At ``sae``
+   high the balanced latch regenerates and ``.noise`` has no meaning, so the
+   noise deck biases ``sae`` where the latch nodes have fallen by 2 % of vdd,
+   which makes the estimate high rather than low.

@@ -8,6 +8,7 @@ import sys
 import numpy as np
 
 from measure import wrdata
+from measure.read import crossings
 from measure.wrdata import MeasureError
 
 DATA = "power_up.data"
@@ -32,20 +33,11 @@ def load(path):
     return wrdata.load(path, [CLOCK, DRIVER_CLOCK, SUPPLY, *WATCHED])
 
 
-def first_rise(time, values, level):
-    above = values > level
-    index = np.nonzero(~above[:-1] & above[1:])[0]
-    if not index.size:
-        return None
-    step = index[0]
-    fraction = (level - values[step]) / (values[step + 1] - values[step])
-    return float(time[step] + fraction * (time[step + 1] - time[step]))
-
-
 def peak(wave, vdd):
     """Highest watched line before the first clock edge, in percent of vdd."""
     time = wave["time"]
-    edge = first_rise(time, wave[CLOCK], vdd / 2)
+    rises = crossings(time, wave[CLOCK], vdd / 2, 1)
+    edge = float(rises[0]) if rises.size else None
     if edge is None:
         raise MeasureError("the clock never rises, so the run ended before the first access")
     supply = wave[SUPPLY]

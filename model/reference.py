@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import os
+import re
 import subprocess
 
 from measure import read, wrdata
@@ -12,6 +13,11 @@ DECK = "benches/reference.sp"
 DATA = "reference.data"
 BITS = 16
 SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\n"
+TIMEOUT = 1800
+
+# d_cosim that cannot load its library only warns, and the run goes on
+# without a sequencer, so the log is read for it.
+FATAL = re.compile(r"(?im)^.*(\berror\b|failed to load|cannot open shared).*$")
 
 
 def preset_word(address):
@@ -50,11 +56,18 @@ def run(directory, root, header, netlist):
         handle.write(deck(root, header, netlist))
     with open(os.path.join(directory, ".spiceinit"), "w") as handle:
         handle.write(SPICEINIT)
-    with open(os.path.join(directory, "reference.log"), "w") as log:
-        finished = subprocess.run(["ngspice", "-b", "reference.sp"], cwd=directory, stdout=log,
-                                  stderr=subprocess.STDOUT)
+    log_path = os.path.join(directory, "reference.log")
+    try:
+        with open(log_path, "w") as log:
+            finished = subprocess.run(["ngspice", "-b", "reference.sp"], cwd=directory, stdout=log,
+                                      stderr=subprocess.STDOUT, timeout=TIMEOUT)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise MeasureError(f"the reference read did not run ({error})") from error
     if finished.returncode:
         raise MeasureError(f"the reference read stopped (ngspice exit {finished.returncode}); see reference.log")
+    with open(log_path, errors="replace") as log:
+        if fatal := FATAL.search(log.read()):
+            raise MeasureError(f"the reference read: {fatal[0].strip()[:200]}")
     return os.path.join(directory, DATA)
 
 

@@ -27,7 +27,10 @@ covers it. "Not yet" names the release that will cover a case.
      - serious
      - ``rwl`` skips the decoder and leads the row, so the split follows the
        replica. Segment B starts from a row-driver copy on segment A's trip.
+       The model tabulates the cell current against the bitline voltage.
      - ``read`` bench prints both splits and their ratio at every corner.
+       The ``model`` bench integrates the tabulated current and holds its
+       splits within 10 % of the macro's at every corner.
    * - DR-2
      - Stage delays below the kit's at the slow corners put access over 4 ns.
      - serious

@@ -393,7 +393,7 @@ Every figure below names its run. The runs are listed first.
      - Command
      - Scope
    * - S
-     - ``.ci/run`` of commit ``ddddb8f`` (``signoff run`` of
+     - ``.ci/run`` of commit ``07513e9`` (``signoff run`` of
        ``signoff/sram16x16.toml`` and ``signoff/column.toml``)
      - Every row at every corner of its configuration
    * - M

@@ -32,7 +32,7 @@ macro bench simulates sixteen of its extracted netlists. The top level
 
 ## 2. Results
 
-The figures below come from one `.ci/run` of commit `ddddb8f` in a fresh
+The figures below come from one `.ci/run` of commit `07513e9` in a fresh
 clone with an empty HOME (`signoff run` of both configurations). Every macro
 bench simulates sixteen extracted slices (Magic's extraction of the drawn
 slice, with wiring capacitance), the control, replica and decoder schematics
@@ -185,10 +185,10 @@ The characterisation runs outside CI are make targets, each writing under
 
 ## 4. Run time
 
-The CI run of section 2 took 44 minutes on 8 cores, with six runs at a time,
-and 164.9 CPU-minutes (user plus system time of `.ci/run`, which it prints at
+The CI run of section 2 took 40 minutes on 8 cores, with six runs at a time,
+and 151.1 CPU-minutes (user plus system time of `.ci/run`, which it prints at
 its end), within the budget of 180. A 2-core machine therefore needs about
-85 minutes, within CI's 120. The longest single run is the `patterns` bench
+80 minutes, within CI's 120. The longest single run is the `patterns` bench
 at tt, 147 cycles of 6 ns. The `model` bench takes about 3.8 CPU-minutes a
 corner, 75 s of block decks and the rest its two reference reads of the
 macro, and runs ten times, because the planted fault aimed at it reruns it

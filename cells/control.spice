@@ -94,12 +94,20 @@ XMselp1    selt    tap_a    vdd     vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 a
 XMselp2    sel_n   speed_b  selt    vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMselp3    sel_n   tap_b    selt    vdd  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
-* read gate, no sense enable in a write
-* pfets 3.0 in series: the rising fire drives the 12 um first sae stage
+* read gate, no sense enable in a write or once the window closes
+* sae falls with the window and not with the replica's precharge, so the
+* amplifier resets and its inputs rejoin the bitlines early in the low
+* phase. Held until the replica had precharged, sae fell about 2 ns after
+* the window at ss_cold, and the inputs carried the last decision into the
+* next read.
+* sel_n pfet 3.0 next to fire, the static we and win_n pfets 6.0: the pull-up
+* of two 3.0 pfets in series, with no more load on sel_n
 XMfirn0    fire    sel_n    vss     vss  sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMfirn1    fire    we       vss     vss  sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMfirn2    fire    win_n    vss     vss  sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMfirp0    fire    sel_n    fir_s   vdd  sky130_fd_pr__pfet_01v8 w=3.0  l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58
-XMfirp1    fir_s   we       vdd     vdd  sky130_fd_pr__pfet_01v8 w=3.0  l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58
+XMfirp1    fir_s   we       fir_t   vdd  sky130_fd_pr__pfet_01v8 w=6.0  l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58
+XMfirp2    fir_t   win_n    vdd     vdd  sky130_fd_pr__pfet_01v8 w=6.0  l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58
 
 * sae driver, two stages into 16 drawn slices
 * The slices' own sae wiring (21.6 fF each) and gates come to about 500 fF.

@@ -6,14 +6,35 @@ Sense amplifier input offset of the column
 .include $ROOT/cells/wires.spice
 
 * ------------------------------------------------------------------------------
+* Sense enable phases
+* ------------------------------------------------------------------------------
+.param high = 1.8n
+.param low  = 2.6n
+
+* ------------------------------------------------------------------------------
 * Stimulus
 * ------------------------------------------------------------------------------
-* A first decision on a 100 mV split sets the output latch to prev, then the
-* bitlines move to the test split vdiff about the read common mode vcm.
-.param vdiff = 0
-.param prev  = 0
-.param vcm   = {vdd - 0.05}
-.param vset  = {(2 * prev - 1) * 0.1}
+* Two decisions with the macro's timing: the bitlines move to the split lead
+* ahead of sae, sae stays high for the high phase, and the bitlines return to
+* vdd as sae falls and stay there through the low phase. The first decision,
+* on a 100 mV split, sets the output latch to prev. The second takes the test
+* split vdiff about the read common mode vcm, and dout is read at the end of
+* its low phase, from the output latch.
+.param vdiff  = 0
+.param prev   = 0
+.param vcm    = {vdd - 0.05}
+.param vset   = {(2 * prev - 1) * 0.1}
+.param lead   = 1.1n
+.param edge   = 100p
+.param start  = 0.3n
+.param period = {lead + high + low}
+.param split0 = {start}
+.param rise0  = {split0 + lead}
+.param fall0  = {rise0 + high}
+.param split1 = {split0 + period}
+.param rise1  = {split1 + lead}
+.param fall1  = {rise1 + high}
+.param finish = {split1 + period}
 
 * ------------------------------------------------------------------------------
 * Supplies and static inputs
@@ -28,17 +49,22 @@ Vdin  din   0 0
 * Bitlines through 1 kOhm
 * ------------------------------------------------------------------------------
 * The bitline wiring is the drawn slice's own.
-Vbl   blsrc  0 pwl(0 {vdd} 0.3n {vdd} 0.4n {vcm + vset / 2}
-+                 2.6n {vcm + vset / 2} 2.7n {vdd} 3.0n {vdd} 3.1n {vcm + vdiff / 2})
-Vblb  blbsrc 0 pwl(0 {vdd} 0.3n {vdd} 0.4n {vcm - vset / 2}
-+                 2.6n {vcm - vset / 2} 2.7n {vdd} 3.0n {vdd} 3.1n {vcm - vdiff / 2})
+Vbl   blsrc  0 pwl(0 {vdd} {split0} {vdd} {split0 + edge} {vcm + vset / 2}
++                 {fall0} {vcm + vset / 2} {fall0 + edge} {vdd}
++                 {split1} {vdd} {split1 + edge} {vcm + vdiff / 2}
++                 {fall1} {vcm + vdiff / 2} {fall1 + edge} {vdd})
+Vblb  blbsrc 0 pwl(0 {vdd} {split0} {vdd} {split0 + edge} {vcm - vset / 2}
++                 {fall0} {vcm - vset / 2} {fall0 + edge} {vdd}
++                 {split1} {vdd} {split1 + edge} {vcm - vdiff / 2}
++                 {fall1} {vcm - vdiff / 2} {fall1 + edge} {vdd})
 Rbl   blsrc  bl  1k
 Rblb  blbsrc blb 1k
 
 * ------------------------------------------------------------------------------
 * Sense enable through a kit buffer
 * ------------------------------------------------------------------------------
-Vsae  saein 0 pwl(0 0 1.4n 0 1.5n {vdd} 2.4n {vdd} 2.5n 0 4.6n 0 4.7n {vdd})
+Vsae  saein 0 pwl(0 0 {rise0} 0 {rise0 + edge} {vdd} {fall0} {vdd} {fall0 + edge} 0
++                 {rise1} 0 {rise1 + edge} {vdd} {fall1} {vdd} {fall1 + edge} 0)
 Xsaeb saein 0 0 vdd vdd sae sky130_fd_sc_hd__buf_2
 Xsaew sae 0 wire_span
 
@@ -67,8 +93,7 @@ Xdw   dout 0 wire_output
 .ic v(xcol.x12.qb)={vdd} v(xcol.x13.qb)=0   v(xcol.x14.qb)={vdd} v(xcol.x15.qb)=0
 .ic v(xcol.xsense.q)={prev * vdd} v(xcol.xsense.qb)={vdd - prev * vdd}
 
-* dout is read at the end, 3.3 ns after sense enable
-.tran 5p 8n 0 20p
+.tran 5p {finish} 0 20p
 
 * ------------------------------------------------------------------------------
 * Threshold search

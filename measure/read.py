@@ -118,9 +118,14 @@ def wordline(wave, vdd, cycle, row):
     return first(crossings(wave["time"], wave[f"v(xmacro.wl{row})"], vdd / 2, 1), cycle["start"], cycle["next"])
 
 
-def energy(wave, vdd, cycle):
-    """Charge drawn from the macro's own supply over one period, times vdd."""
-    time, current = wave["time"], wave["i(vmacro)"]
+def counts_in_energy(cycle):
+    """Fast reads with the address on time, the cycles that the read energy averages."""
+    return cycle["fast"] and not cycle["write"] and not cycle["skew"]
+
+
+def energy(wave, vdd, cycle, supply="i(vmacro)"):
+    """Charge drawn from a supply of the macro over one period, times vdd."""
+    time, current = wave["time"], wave[supply]
     grid = np.linspace(cycle["start"], cycle["start"] + cycle["period"], 2001)
     return -vdd * float(np.trapezoid(np.interp(grid, time, current), grid))
 
@@ -145,7 +150,9 @@ def measure(wave, vdd):
             row = wordline(wave, vdd, cycle, cycle["address"])
             if row is None:
                 raise MeasureError(f"wordline {cycle['address']} never opens in the read at {cycle['start'] * 1e9:.2f} ns")
-            read.update(edges=access(wave, vdd, cycle), row=row, energy=energy(wave, vdd, cycle))
+            read.update(edges=access(wave, vdd, cycle), row=row)
+        if counts_in_energy(cycle):
+            read["energy"] = energy(wave, vdd, cycle)
         results[cycle["fast"]].append(read)
 
     # Skewed reads count in the splits only, because their address edge is
@@ -167,7 +174,8 @@ def measure(wave, vdd):
         figures[f"sae_after_wordline_{mode}_ns"] = 1e9 * min(read["sense"] - read["row"] for read in plain)
         figures[f"reads_{mode}"] = len(reads)
     figures["split_ratio"] = figures["split_robust_mv"] / figures["split_fast_mv"]
-    figures["energy_fast_pj"] = 1e12 * float(np.mean([read["energy"] for read in results[True] if not read["skew"]]))
+    counted = [read["energy"] for reads in results.values() for read in reads if "energy" in read]
+    figures["energy_fast_pj"] = 1e12 * float(np.mean(counted))
     return figures
 
 

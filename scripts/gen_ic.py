@@ -14,7 +14,6 @@ BENCHES = Path(__file__).resolve().parent.parent / "benches"
 # macro's own instances, so the names are typed out as extracted.
 VARIANTS = {
     "macro_ic.spice": ("extracted column slice", "{cell}_{node}"),
-    "macro_ic_schematic.spice": ("column schematic", "{cell}.{node}"),
 }
 
 for name, (netlist, form) in VARIANTS.items():

@@ -63,16 +63,26 @@ CHARACTERISATION = build/characterisation
 high-phase: $(COSIM_LIBRARY) layout
 	signoff sim benches/high_phase.toml high_phase --corner ss_cold --out $(CHARACTERISATION)/high_phase
 
-# read energy of each block at tt
+# read energy of each block at tt, on the extracted slice
 energy: $(COSIM_LIBRARY) layout
 	signoff sim benches/energy.toml energy --corner tt --out $(CHARACTERISATION)/energy
 
-# 300 samples of the sense offset on the extracted slice
+# 300 samples of the sense offset on the extracted slice, two seeds at each
+# of the five corners, pooled into one table
+OFFSET_CORNERS = tt ss_cold sf_hot fs_hot ff_hot
+OFFSET_SEEDS   = 7 2027
+OFFSET_SAMPLES = 300
+
 offset-mismatch: layout
-	for corner in tt ss_cold ff_hot; do \
-		signoff sim signoff/column.toml offset --samples 300 --seed 7 --corner $$corner \
-			-j $(CORES) --out $(CHARACTERISATION)/offset_$$corner || exit 1; \
+	for corner in $(OFFSET_CORNERS); do \
+		for seed in $(OFFSET_SEEDS); do \
+			signoff sim signoff/sram16x16.toml offset --samples $(OFFSET_SAMPLES) --seed $$seed \
+				--corner $$corner -j $(CORES) \
+				--out $(CHARACTERISATION)/offset_$${corner}_seed$$seed || exit 1; \
+		done; \
 	done
+	python3 scripts/pool_offset.py $(CHARACTERISATION) --samples $(OFFSET_SAMPLES) \
+		--corners $(OFFSET_CORNERS) --seeds $(OFFSET_SEEDS) --out $(CHARACTERISATION)/offset_pooled.md
 
 # each block's shortest bench at the crossings of the corners
 CROSSINGS = ss_cold_rc_low,ff_hot_low_supply,ff_cold,ss_hot_high_supply
@@ -132,8 +142,8 @@ plots: $(READ_RUN)/spec/read/ss_cold/read.data $(SNM_RUN)/spec/snm/sf_hot/butter
 		--title "Read at ss_cold (1.62 V, -40 C), extracted slices in the macro"
 	python3 scripts/plot_datasheet.py butterfly $(SNM_RUN)/spec/snm/sf_hot --out doc/read_butterfly.png \
 		--title "Read butterfly, schematic bitcell, sf_hot (1.62 V, 105 C), nominal"
-	python3 scripts/plot_datasheet.py offset $(CHARACTERISATION)/offset_tt \
-		$(CHARACTERISATION)/offset_ss_cold $(CHARACTERISATION)/offset_ff_hot \
+	python3 scripts/plot_datasheet.py offset $(CHARACTERISATION)/offset_tt_seed7 \
+		$(CHARACTERISATION)/offset_ss_cold_seed7 $(CHARACTERISATION)/offset_ff_hot_seed7 \
 		--out doc/offset_histogram.png --title "Sense offset, extracted slice, 300 samples, seed 7"
 	python3 scripts/plot_datasheet.py model $(MODEL_RUN) --out doc/model_corners.png \
 		--title "Model against transistors"

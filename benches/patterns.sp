@@ -39,8 +39,8 @@ Xmacro a0 a1 a2 a3
 * quarter of every cycle, which pays in a run this long.
 .options bypass=1
 
-* 144 steps, with one edge to start and two to latch and check the last
-.tran 20p {5n + 147*period} 0 100p
+* 145 steps, with one edge to start and two to latch and check the last
+.tran 20p {5n + 148*period} 0 100p
 
 .control
 * XSPICE lowers the truncation tolerance from 7 to 1 whenever event-driven

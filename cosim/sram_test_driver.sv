@@ -59,11 +59,26 @@ module sram_test_driver (
         return odd_row ? 16'h5555 : 16'hAAAA;
     endfunction
 
+    function automatic command_t access(input logic        write,
+                                        input logic        fast,
+                                        input logic        skewed,
+                                        input logic [3:0]  address,
+                                        input logic [15:0] word);
+        command_t command;
+        command.last  = 1'b0;
+        command.en    = 1'b1;
+        command.skew  = skewed;
+        command.we    = write;
+        command.speed = fast;
+        command.addr  = address;
+        command.data  = write ? word : ~word;
+        return command;
+    endfunction
+
     // Each pattern takes 48 steps: 16 writes, 16 fast reads, 16 robust reads.
     // A read drives din with the inverse of the word it expects, so that data
     // leaking from din to dout fails every bit.
-    function automatic command_t pattern_command(input logic [7:0] step,
-                                                 input logic [7:0] last_step);
+    function automatic command_t pattern_command(input logic [7:0] step);
         logic [1:0] pattern;
         logic [1:0] phase;
         command_t   command;
@@ -77,7 +92,7 @@ module sram_test_driver (
         command.data  = pattern_word(pattern, step[3:0]);
         if (!command.we)
             command.data = ~command.data;
-        command.last  = (step == last_step);
+        command.last  = 1'b0;
         return command;
     endfunction
 
@@ -106,40 +121,50 @@ module sram_test_driver (
         return command;
     endfunction
 
+    // The checkerboard ends with a robust read of row 15, and its complement
+    // is in row 14. A fast read of row 14 right after it makes every sense
+    // amplifier reverse the decision that it has just made.
+    localparam logic [7:0] CHECKERBOARD_STEPS = 8'd48;
+
+    function automatic command_t reversal_command();
+        return access(READ, FAST, ON_TIME, 4'd14, pattern_word(2'd0, 4'd14));
+    endfunction
+
+    function automatic command_t patterns_command(input logic [7:0] step);
+        command_t command;
+        if (step < CHECKERBOARD_STEPS)
+            command = pattern_command(step);
+        else if (step == CHECKERBOARD_STEPS)
+            command = reversal_command();
+        else
+            command = pattern_command(step - 8'd1);
+        command.last = (step == 8'd144);
+        return command;
+    endfunction
+
     // The first pattern keeps the write-all-then-read order, so that a write
     // that disturbs another row is still caught.
     function automatic command_t corners_command(input logic [7:0] step);
         command_t command;
-        if (step < 8'd48)
-            command = pattern_command(step, 8'd95);
+        if (step < CHECKERBOARD_STEPS)
+            command = pattern_command(step);
+        else if (step == CHECKERBOARD_STEPS)
+            command = reversal_command();
         else
-            command = mode_change_command(step - 8'd48);
-        command.last = (step == 8'd95);
-        return command;
-    endfunction
-
-    function automatic command_t access(input logic        write,
-                                        input logic        fast,
-                                        input logic        skewed,
-                                        input logic [3:0]  address,
-                                        input logic [15:0] word);
-        command_t command;
-        command.last  = 1'b0;
-        command.en    = 1'b1;
-        command.skew  = skewed;
-        command.we    = write;
-        command.speed = fast;
-        command.addr  = address;
-        command.data  = write ? word : ~word;
+            command = mode_change_command(step - 8'd49);
+        command.last = (step == 8'd96);
         return command;
     endfunction
 
     // Addresses 0 and 15 and their words differ in every bit, so that a read
-    // of one after the other is timed. Steps 2, 11, 15 and 17 read right after
-    // a write of another address with the inverse word, so that in every
-    // column the bitline that the write pulled low is the one that the read
-    // must keep high. After the idle step 12 the bench delays address, data,
-    // we and speed against wl_en (skew). Rows 0 and 2 differ in a1 only.
+    // of one after the other is timed. Steps 3 to 10 read them alternately,
+    // fast after fast, robust after fast, robust after robust and, at step
+    // 10, fast after robust. Steps 2, 12, 15 and 17 read right after a write
+    // of another row with the inverse word, so that in every column the
+    // bitline that the write pulled low is the one that the read must keep
+    // high. Steps 15 and 17 do this on rows 3 and 4, away from the ends of
+    // the column. After the idle step 18 the bench delays address, data, we
+    // and speed against wl_en (skew). Rows 0 and 2 differ in a1 only.
     function automatic command_t read_command(input logic [7:0] step);
         command_t command;
         case (step)
@@ -153,16 +178,22 @@ module sram_test_driver (
             8'd7:    command = access(READ , ROBUST, ON_TIME, 4'd15, ~READ_WORD);
             8'd8:    command = access(READ , ROBUST, ON_TIME, 4'd0,  READ_WORD);
             8'd9:    command = access(READ , ROBUST, ON_TIME, 4'd15, ~READ_WORD);
-            8'd10:   command = access(WRITE, ROBUST, ON_TIME, 4'd15, ~READ_WORD);
-            8'd11:   command = access(READ , ROBUST, ON_TIME, 4'd0,  READ_WORD);
-            8'd12:   command = '0;
-            8'd13:   command = access(WRITE, FAST  , SKEWED , 4'd2,  SKEW_WORD);
-            8'd14:   command = access(WRITE, FAST  , SKEWED , 4'd0,  ~SKEW_WORD);
-            8'd15:   command = access(READ , FAST  , SKEWED , 4'd2,  SKEW_WORD);
-            8'd16:   command = access(WRITE, ROBUST, SKEWED , 4'd2,  SKEW_WORD);
+            8'd10:   command = access(READ , FAST  , ON_TIME, 4'd0,  READ_WORD);
+            8'd11:   command = access(WRITE, ROBUST, ON_TIME, 4'd15, ~READ_WORD);
+            8'd12:   command = access(READ , ROBUST, ON_TIME, 4'd0,  READ_WORD);
+            8'd13:   command = access(WRITE, ROBUST, ON_TIME, 4'd3,  READ_WORD);
+            8'd14:   command = access(WRITE, ROBUST, ON_TIME, 4'd4,  ~READ_WORD);
+            8'd15:   command = access(READ , FAST  , ON_TIME, 4'd3,  READ_WORD);
+            8'd16:   command = access(WRITE, ROBUST, ON_TIME, 4'd3,  READ_WORD);
+            8'd17:   command = access(READ , ROBUST, ON_TIME, 4'd4,  ~READ_WORD);
+            8'd18:   command = '0;
+            8'd19:   command = access(WRITE, FAST  , SKEWED , 4'd2,  SKEW_WORD);
+            8'd20:   command = access(WRITE, FAST  , SKEWED , 4'd0,  ~SKEW_WORD);
+            8'd21:   command = access(READ , FAST  , SKEWED , 4'd2,  SKEW_WORD);
+            8'd22:   command = access(WRITE, ROBUST, SKEWED , 4'd2,  SKEW_WORD);
             default: command = access(READ , ROBUST, SKEWED , 4'd0,  ~SKEW_WORD);
         endcase
-        command.last = (step == 8'd17);
+        command.last = (step == 8'd23);
         return command;
     endfunction
 
@@ -198,7 +229,7 @@ module sram_test_driver (
     function automatic command_t program_command(input logic [2:0] select,
                                                  input logic [7:0] step);
         case (select)
-            PROGRAM_PATTERNS:  program_command = pattern_command(step, 8'd143);
+            PROGRAM_PATTERNS:  program_command = patterns_command(step);
             PROGRAM_CORNERS:   program_command = corners_command(step);
             PROGRAM_READ:      program_command = read_command(step);
             PROGRAM_REFERENCE: program_command = reference_command(step);

@@ -4,11 +4,13 @@
 
 // A stuck cell is planted by overriding STUCK_ADDRESS (-1 leaves every cell
 // healthy), STUCK_BIT and STUCK_VALUE from the test. ECHO_DIN returns the
-// latched input data in place of the stored word, and ECHO_WRITE returns the
-// data of a write in the read right after it.
+// latched input data in place of the stored word, ECHO_WRITE returns the
+// data of a write in the read right after it, and ECHO_ROBUST returns the
+// word of a robust read in a fast read right after it.
 module cosim_ram_model #(
     parameter bit   ECHO_DIN      = 1'b0,
     parameter bit   ECHO_WRITE    = 1'b0,
+    parameter bit   ECHO_ROBUST   = 1'b0,
     parameter int   STUCK_ADDRESS = -1,
     parameter int   STUCK_BIT     = 0,
     parameter logic STUCK_VALUE   = 1'b0
@@ -16,12 +18,14 @@ module cosim_ram_model #(
     input  logic [3:0]  addr_q,
     input  logic [15:0] din_q,
     input  logic        we_q,
+    input  logic        speed_q,
     input  logic        wl_en,
     output logic [15:0] dout
 );
 
     logic [15:0] memory [16];
     logic        wrote    = 1'b0;
+    logic        sensed   = 1'b0;
     logic [15:0] written;
 
     // Start state of the macro benches
@@ -36,9 +40,10 @@ module cosim_ram_model #(
             memory[addr_q] = din_q;
         else if (ECHO_WRITE && wrote)
             dout = written;
-        else
+        else if (!(ECHO_ROBUST && sensed && speed_q))
             dout = ECHO_DIN ? din_q : memory[addr_q];
         wrote   = we_q;
+        sensed  = !we_q && !speed_q;
         written = din_q;
         if (int'(addr_q) == STUCK_ADDRESS) begin
             memory[addr_q][STUCK_BIT] = STUCK_VALUE;

@@ -9,6 +9,7 @@ module cosim_rtl_bench #(
     parameter bit         DRIVE_DOUT    = 1'b1,
     parameter bit         ECHO_DIN      = 1'b0,
     parameter bit         ECHO_WRITE    = 1'b0,
+    parameter bit         ECHO_ROBUST   = 1'b0,
     parameter int         STUCK_ADDRESS = -1,
     parameter int         STUCK_BIT     = 0,
     parameter logic       STUCK_VALUE   = 1'b0,
@@ -44,15 +45,17 @@ module cosim_rtl_bench #(
         cosim_ram_model #(
             .ECHO_DIN      (ECHO_DIN),
             .ECHO_WRITE    (ECHO_WRITE),
+            .ECHO_ROBUST   (ECHO_ROBUST),
             .STUCK_ADDRESS (STUCK_ADDRESS),
             .STUCK_BIT     (STUCK_BIT),
             .STUCK_VALUE   (STUCK_VALUE)
         ) model (
-            .addr_q (addr_q),
-            .din_q  (din_q),
-            .we_q   (we_q),
-            .wl_en  (wl_en),
-            .dout   (model_dout)
+            .addr_q  (addr_q),
+            .din_q   (din_q),
+            .we_q    (we_q),
+            .speed_q (speed_q),
+            .wl_en   (wl_en),
+            .dout    (model_dout)
         );
 
         assign dout = model_dout;

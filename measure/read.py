@@ -131,16 +131,23 @@ def energy(wave, vdd, cycle):
 def measure(wave, vdd):
     memory, results, previous = {}, {True: [], False: []}, None
     for cycle in cycles(wave, vdd):
-        follows_write = (previous is not None and previous["write"]
-                         and cycle["start"] - previous["start"] < 1.5 * cycle["period"])
-        previous = cycle
+        adjacent = previous is not None and cycle["start"] - previous["start"] < 1.5 * cycle["period"]
+        before, previous = (previous if adjacent else None), cycle
         if cycle["write"]:
             memory[cycle["address"]] = cycle["data"]
             continue
         if cycle["address"] not in memory:
             raise MeasureError(f"the read at {cycle['start'] * 1e9:.2f} ns is of an address never written")
-        sense, least = split(wave, vdd, cycle, memory[cycle["address"]])
-        read = {"split": least, "sense": sense, "skew": cycle["skew"], "follows_write": follows_write}
+        cycle["word"] = word = memory[cycle["address"]]
+        sense, least = split(wave, vdd, cycle, word)
+        read = {
+            "split": least,
+            "sense": sense,
+            "skew": cycle["skew"],
+            "follows_write": bool(before and before["write"] and before["address"] != cycle["address"]),
+            "reverses_robust": bool(before and not before["write"] and not before["fast"]
+                                    and before["word"] ^ word == (1 << BITS) - 1),
+        }
         if not cycle["skew"]:
             row = wordline(wave, vdd, cycle, cycle["address"])
             if row is None:
@@ -159,13 +166,22 @@ def measure(wave, vdd):
         if not timed:
             raise MeasureError(f"no {mode} read changes every address and output bit")
         if not following:
-            raise MeasureError(f"no {mode} read comes right after a write")
+            raise MeasureError(f"no {mode} read comes right after a write of another row")
         figures[f"split_{mode}_mv"] = 1e3 * min(read["split"] for read in reads)
         figures[f"split_{mode}_after_write_mv"] = 1e3 * min(read["split"] for read in following)
         figures[f"access_{mode}_ns"] = 1e9 * max(read["edges"][1] - read["edges"][0] for read in timed)
         figures[f"wordline_{mode}_ns"] = 1e9 * max(read["row"] - read["edges"][0] for read in timed)
         figures[f"sae_after_wordline_{mode}_ns"] = 1e9 * min(read["sense"] - read["row"] for read in plain)
         figures[f"reads_{mode}"] = len(reads)
+
+    # A fast read right after a robust read of the complement, timed
+    reversing = [read for read in results[True] if read["reverses_robust"]]
+    timed = [read for read in reversing if not read["skew"] and read["edges"]]
+    if not timed:
+        raise MeasureError("no timed fast read comes right after a robust read of the complement")
+    figures["split_fast_after_robust_mv"] = 1e3 * min(read["split"] for read in reversing)
+    figures["access_fast_after_robust_ns"] = 1e9 * max(read["edges"][1] - read["edges"][0] for read in timed)
+
     figures["split_ratio"] = figures["split_robust_mv"] / figures["split_fast_mv"]
     figures["energy_fast_pj"] = 1e12 * float(np.mean([read["energy"] for read in results[True] if not read["skew"]]))
     return figures

@@ -17,12 +17,12 @@ STEP = 10e-12
 RAMP = 100e-12
 PERIOD = 10e-9
 FIRST = 5e-9
-WORDS = {0: 0x5AA5, 15: 0xA55A}
+WORDS = {0: 0x5AA5, 3: 0x5AA5, 15: 0xA55A}
 
 # (write, fast, address, skewed): write 0, write 15, fast reads 0 and 15,
-# write 15, robust reads 0 and 15
+# write 15, robust reads 0 and 15, fast read 0
 PROGRAM = [(True, True, 0, False), (True, True, 15, False), (False, True, 0, False), (False, True, 15, False),
-           (True, False, 15, False), (False, False, 0, False), (False, False, 15, False)]
+           (True, False, 15, False), (False, False, 0, False), (False, False, 15, False), (False, True, 0, False)]
 
 
 # ------------------------------------------------------------------------------
@@ -118,7 +118,9 @@ def test_known_answers():
     assert figures["sae_after_wordline_fast_ns"] == pytest.approx(0.4, abs=2e-3)
     assert figures["split_fast_after_write_mv"] == pytest.approx(100, abs=0.5)
     assert figures["split_robust_after_write_mv"] == pytest.approx(200, abs=0.5)
-    assert figures["reads_fast"] == 2 and figures["reads_robust"] == 2
+    assert figures["split_fast_after_robust_mv"] == pytest.approx(100, abs=0.5)
+    assert figures["access_fast_after_robust_ns"] == pytest.approx(1.5, abs=2e-3)
+    assert figures["reads_fast"] == 3 and figures["reads_robust"] == 2
 
 
 # Cycle 2 follows a write and cycle 3 does not.
@@ -128,6 +130,42 @@ def test_least_split_in_either_order(slopes, after_write):
     figures = read.measure(run(slopes=slopes), VDD)
     assert figures["split_fast_mv"] == pytest.approx(50, abs=0.5)
     assert figures["split_fast_after_write_mv"] == pytest.approx(after_write, abs=0.5)
+
+
+# Cycle 7 follows a robust read of the complement and cycle 3 does not.
+@pytest.mark.parametrize("slopes, after_robust", [({(7, 4): 0.1e9, (3, 7): 0.12e9}, 50),
+                                                  ({(7, 4): 0.12e9, (3, 7): 0.1e9}, 60)])
+def test_least_split_after_a_robust_read_in_either_order(slopes, after_robust):
+    figures = read.measure(run(slopes=slopes), VDD)
+    assert figures["split_fast_mv"] == pytest.approx(50, abs=0.5)
+    assert figures["split_fast_after_robust_mv"] == pytest.approx(after_robust, abs=0.5)
+
+
+@pytest.mark.parametrize("late, after_robust", [({7: (2.5e-9, 1e-9), 3: (2.2e-9, 1e-9)}, 2.3),
+                                                ({7: (2.2e-9, 1e-9), 3: (2.5e-9, 1e-9)}, 2.0)])
+def test_slowest_fast_read_after_a_robust_read_in_either_order(late, after_robust):
+    figures = read.measure(run(late=late), VDD)
+    assert figures["access_fast_ns"] == pytest.approx(2.3, abs=2e-3)
+    assert figures["access_fast_after_robust_ns"] == pytest.approx(after_robust, abs=2e-3)
+
+
+# The last fast read comes after a robust read of the same word, after an
+# idle cycle, or from row 3, which keeps a0 and a1 of the robust read of 15.
+@pytest.mark.parametrize("program", [
+    PROGRAM[:6] + [(False, True, 0, False)],
+    PROGRAM[:7] + [None, (False, True, 0, False)],
+    PROGRAM[:7] + [(True, True, 3, False), (False, False, 15, False), (False, True, 3, False)],
+])
+def test_no_timed_fast_read_after_a_robust_read_of_the_complement_fails(program):
+    with pytest.raises(read.MeasureError, match="robust read of the complement"):
+        read.measure(run(program=program), VDD)
+
+
+# A read of the row just written does not follow a write of another row.
+def test_read_of_the_row_just_written_fails():
+    program = PROGRAM[:4] + [(True, False, 0, False)] + PROGRAM[5:]
+    with pytest.raises(read.MeasureError, match="robust read comes right after a write of another row"):
+        read.measure(run(program=program), VDD)
 
 
 def test_least_robust_split_after_a_write_is_taken():
@@ -145,12 +183,12 @@ def test_read_after_an_idle_cycle_does_not_follow_the_write():
 # A skewed fast read of 0 after a write of 15: in the split, not in access or energy.
 def test_skewed_read_counts_in_the_split_only():
     program = PROGRAM + [(True, True, 15, True), (False, True, 0, True)]
-    figures = read.measure(run(program=program, slopes={(8, 2): 0.08e9}, late={8: (3.5e-9, 3e-9)}), VDD)
+    figures = read.measure(run(program=program, slopes={(9, 2): 0.08e9}, late={9: (3.5e-9, 3e-9)}), VDD)
     assert figures["split_fast_mv"] == pytest.approx(40, abs=0.5)
     assert figures["split_fast_after_write_mv"] == pytest.approx(40, abs=0.5)
     assert figures["access_fast_ns"] == pytest.approx(1.5, abs=2e-3)
     assert figures["energy_fast_pj"] == pytest.approx(1.8, rel=0.01)
-    assert figures["reads_fast"] == 3
+    assert figures["reads_fast"] == 4
 
 
 def test_split_against_the_data_is_negative():

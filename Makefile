@@ -55,13 +55,22 @@ read: $(COSIM_LIBRARY)
 # ------------------------------------------------------------------------------
 # Each writes its figures under build/characterisation and its table in
 # spec/table.md there.
-.PHONY: high-phase energy offset-mismatch crossings
+.PHONY: high-phase read-tight energy offset-mismatch crossings
 
 CHARACTERISATION = build/characterisation
 
 # one read at the shortest clock high phase, at ss_cold
 high-phase: $(COSIM_LIBRARY) layout
 	signoff sim benches/high_phase.toml high_phase --corner ss_cold --out $(CHARACTERISATION)/high_phase
+
+# the read bench at ss_cold as in CI and with reltol 1e-4 and a 20 ps step
+# limit, whose splits and access times must agree within 5 %
+READ_TIGHT_RUN = $(CHARACTERISATION)/read_ss_cold_tight
+
+read-tight: $(COSIM_LIBRARY) layout
+	signoff sim signoff/sram16x16.toml read --corner ss_cold --out $(READ_RUN)
+	signoff sim benches/read_tight.toml read --corner ss_cold_tight --out $(READ_TIGHT_RUN)
+	python3 -m measure.agreement $(READ_RUN)/spec/values.csv $(READ_TIGHT_RUN)/spec/values.csv
 
 # read energy of each block at tt
 energy: $(COSIM_LIBRARY) layout

@@ -65,11 +65,13 @@ high-phase: $(COSIM_LIBRARY) layout
 
 # the read bench at ss_cold as in CI and with reltol 1e-4 and a 20 ps step
 # limit, whose splits and access times must agree within 5 %
+# A run that misses a limit still records its figures, so both runs go on
+# and the last step fails on any figure that either run left without a value.
 READ_TIGHT_RUN = $(CHARACTERISATION)/read_ss_cold_tight
 
 read-tight: $(COSIM_LIBRARY) layout
-	signoff sim signoff/sram16x16.toml read --corner ss_cold --out $(READ_RUN)
-	signoff sim benches/read_tight.toml read --corner ss_cold_tight --out $(READ_TIGHT_RUN)
+	-signoff sim signoff/sram16x16.toml read --corner ss_cold --out $(READ_RUN)
+	-signoff sim benches/read_tight.toml read --corner ss_cold_tight --out $(READ_TIGHT_RUN)
 	python3 -m measure.agreement $(READ_RUN)/spec/values.csv $(READ_TIGHT_RUN)/spec/values.csv
 
 # read energy of each block at tt

@@ -12,6 +12,7 @@ from measure.wrdata import MeasureError
 
 DATA = "read.data"
 BITS = 16
+WORD_MASK = (1 << BITS) - 1
 ADDRESS_BITS = 4
 ADDRESS_WINDOW = 2e-9
 
@@ -80,22 +81,34 @@ def cycles(wave, vdd):
     return found
 
 
-def access(wave, vdd, cycle):
-    """Address edge at the pins to the last output edge, or None where a bit holds."""
+def launch(wave, vdd, cycle):
+    """Earliest address edge at the pins, or None where an address bit holds."""
     time, half = wave["time"], vdd / 2
     edges = [first(crossings(time, wave[f"v(a{bit})"], half), cycle["start"] - ADDRESS_WINDOW, cycle["end"])
              for bit in range(ADDRESS_BITS)]
-    if None in edges:
+    return None if None in edges else min(edges)
+
+
+def access(wave, vdd, cycle):
+    """Address edge at the pins to the last output edge, or None where a bit holds."""
+    time, half = wave["time"], vdd / 2
+    start = launch(wave, vdd, cycle)
+    if start is None:
         return None
-    launch = min(edges)
     outputs = []
     for bit in range(BITS):
         moved = crossings(time, wave[f"v(q{bit})"], half)
-        moved = moved[(moved > launch) & (moved < cycle["next"])]
+        moved = moved[(moved > start) & (moved < cycle["next"])]
         if not moved.size:
             return None
         outputs.append(moved[-1])
-    return launch, max(outputs)
+    return start, max(outputs)
+
+
+def returned(wave, vdd, cycle):
+    """Word on the outputs as the next cycle starts."""
+    time, half = wave["time"], vdd / 2
+    return sum((at(time, wave[f"v(q{bit})"], cycle["next"]) > half) << bit for bit in range(BITS))
 
 
 def split(wave, vdd, cycle, word):
@@ -129,7 +142,8 @@ def energy(wave, vdd, cycle):
 # Figures
 # ------------------------------------------------------------------------------
 def measure(wave, vdd):
-    memory, results, previous = {}, {True: [], False: []}, None
+    """Figures by name, and the reason for each figure that has no value."""
+    memory, results, previous, last_word = {}, {True: [], False: []}, None, None
     for cycle in cycles(wave, vdd):
         adjacent = previous is not None and cycle["start"] - previous["start"] < 1.5 * cycle["period"]
         before, previous = (previous if adjacent else None), cycle
@@ -141,27 +155,38 @@ def measure(wave, vdd):
         cycle["word"] = word = memory[cycle["address"]]
         sense, least = split(wave, vdd, cycle, word)
         read = {
+            "start": cycle["start"],
             "split": least,
             "sense": sense,
             "skew": cycle["skew"],
+            "timed": False,
             "follows_write": bool(before and before["write"] and before["address"] != cycle["address"]),
             "reverses_robust": bool(before and not before["write"] and not before["fast"]
-                                    and before["word"] ^ word == (1 << BITS) - 1),
+                                    and before["word"] ^ word == WORD_MASK),
         }
         if not cycle["skew"]:
             row = wordline(wave, vdd, cycle, cycle["address"])
             if row is None:
                 raise MeasureError(f"wordline {cycle['address']} never opens in the read at {cycle['start'] * 1e9:.2f} ns")
-            read.update(edges=access(wave, vdd, cycle), row=row, energy=energy(wave, vdd, cycle))
+            read.update(row=row, energy=energy(wave, vdd, cycle))
+
+            # Every output must move where every address bit moves and the
+            # word is the complement of the last word read, so such a read
+            # is timed whether or not it returns its word.
+            start = launch(wave, vdd, cycle)
+            if start is not None and last_word is not None and word ^ last_word == WORD_MASK:
+                read.update(timed=True, launch=start, edges=access(wave, vdd, cycle),
+                            right=returned(wave, vdd, cycle) == word)
+        last_word = word
         results[cycle["fast"]].append(read)
 
     # Skewed reads count in the splits only, because their address edge is
     # late by design and their data and address change in part.
-    figures = {}
+    figures, missing = {}, {}
     for fast, mode in ((True, "fast"), (False, "robust")):
         reads = results[fast]
         plain = [read for read in reads if not read["skew"]]
-        timed = [read for read in plain if read["edges"]]
+        timed = [read for read in plain if read["timed"]]
         following = [read for read in reads if read["follows_write"]]
         if not timed:
             raise MeasureError(f"no {mode} read changes every address and output bit")
@@ -169,22 +194,36 @@ def measure(wave, vdd):
             raise MeasureError(f"no {mode} read comes right after a write of another row")
         figures[f"split_{mode}_mv"] = 1e3 * min(read["split"] for read in reads)
         figures[f"split_{mode}_after_write_mv"] = 1e3 * min(read["split"] for read in following)
-        figures[f"access_{mode}_ns"] = 1e9 * max(read["edges"][1] - read["edges"][0] for read in timed)
-        figures[f"wordline_{mode}_ns"] = 1e9 * max(read["row"] - read["edges"][0] for read in timed)
+        timing(figures, missing, f"access_{mode}_ns", timed)
+        figures[f"wordline_{mode}_ns"] = 1e9 * max(read["row"] - read["launch"] for read in timed)
         figures[f"sae_after_wordline_{mode}_ns"] = 1e9 * min(read["sense"] - read["row"] for read in plain)
         figures[f"reads_{mode}"] = len(reads)
 
-    # A fast read right after a robust read of the complement, timed
+    # Fast reads right after a robust read of the complement
     reversing = [read for read in results[True] if read["reverses_robust"]]
-    timed = [read for read in reversing if not read["skew"] and read["edges"]]
+    timed = [read for read in reversing if read["timed"]]
     if not timed:
-        raise MeasureError("no timed fast read comes right after a robust read of the complement")
+        raise MeasureError("no fast read right after a robust read of the complement changes every address bit")
     figures["split_fast_after_robust_mv"] = 1e3 * min(read["split"] for read in reversing)
-    figures["access_fast_after_robust_ns"] = 1e9 * max(read["edges"][1] - read["edges"][0] for read in timed)
+    timing(figures, missing, "access_fast_after_robust_ns", timed)
 
     figures["split_ratio"] = figures["split_robust_mv"] / figures["split_fast_mv"]
     figures["energy_fast_pj"] = 1e12 * float(np.mean([read["energy"] for read in results[True] if not read["skew"]]))
-    return figures
+    return figures, missing
+
+
+def timing(figures, missing, name, timed):
+    """Slowest access of the timed reads, or the first read that leaves it without a value."""
+    for read in timed:
+        when = f"the read at {read['start'] * 1e9:.2f} ns"
+        if not read["right"]:
+            missing[name] = f"{when} does not return its word"
+        elif not read["edges"]:
+            missing[name] = f"{when} leaves an output where it was, after a wrong read"
+        else:
+            continue
+        return
+    figures[name] = 1e9 * max(read["edges"][1] - read["edges"][0] for read in timed)
 
 
 def main(argv):
@@ -192,12 +231,17 @@ def main(argv):
     path = argv[1] if len(argv) > 1 else os.path.join(folder, DATA)
     try:
         vdd = float(argv[2] if len(argv) > 2 else os.environ["SIGNOFF_VDD"])
-        figures = measure(load(path), vdd)
+        figures, missing = measure(load(path), vdd)
     except (MeasureError, KeyError, ValueError) as error:
         print(f"read: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+
+    # A read that returns a wrong word has no access time, and its row fails
+    # for want of a value while the other figures are still judged.
+    for name, reason in missing.items():
+        print(f"{name} has no value: {reason}")
     return 0
 
 

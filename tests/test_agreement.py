@@ -54,7 +54,7 @@ def test_worst_row_in_either_order(tmp_path, plain, worst):
 @pytest.mark.parametrize("row, value", [("split_fast", 189.0), ("access_robust", 4.24)])
 def test_difference_beyond_five_percent_fails(tmp_path, row, value):
     done = command(table(tmp_path / "plain.csv", {**TIGHT, row: value}), table(tmp_path / "tight.csv", TIGHT))
-    assert done.returncode == 1
+    assert done.returncode == 1 and "worst_difference_pct" not in done.stdout
     assert figures(done.stdout)[f"{row}_difference_pct"] == pytest.approx(100 * (value - TIGHT[row]) / TIGHT[row],
                                                                           abs=0.01)
 
@@ -67,10 +67,15 @@ def test_missing_file_fails(tmp_path):
     assert done.returncode != 0 and "=" not in done.stdout
 
 
-def test_missing_row_fails(tmp_path):
-    plain = {row: value for row, value in TIGHT.items() if row != "access_fast"}
-    done = command(table(tmp_path / "plain.csv", plain), table(tmp_path / "tight.csv", TIGHT))
-    assert done.returncode != 0 and "access_fast" in done.stderr and "=" not in done.stdout
+# The rows that both runs hold are still compared.
+@pytest.mark.parametrize("plain_lacks", [True, False])
+def test_missing_row_fails(tmp_path, plain_lacks):
+    partial = {row: value for row, value in TIGHT.items() if row != "access_fast"}
+    plain, tight = (partial, TIGHT) if plain_lacks else (TIGHT, partial)
+    done = command(table(tmp_path / "plain.csv", plain), table(tmp_path / "tight.csv", tight))
+    assert done.returncode == 1 and "no value of access_fast" in done.stderr
+    assert set(figures(done.stdout)) == {"split_fast_difference_pct", "split_robust_difference_pct",
+                                         "access_robust_difference_pct"}
 
 
 @pytest.mark.parametrize("value", ["fast", "", "nan", "0"])

@@ -44,13 +44,15 @@ class Trace:
 
 
 def run(sense=(1.0e-9, 1.5e-9), output=(1.7e-9, 2.4e-9), slopes=None, swap_column=None, sense_edge=1,
-        program=PROGRAM, late=None):
+        program=PROGRAM, late=None, held=(), bounce=None):
     """Waveforms of program, where None is an idle cycle.
 
     slopes maps (cycle, column) to the falling side's slope in V/s, and late
     maps a cycle to its output delay and the length of its supply pulse.
+    The outputs keep their last word in the reads of held, and in bounce a
+    read's output bit returns to its last level 0.5 ns after it moves.
     """
-    slopes, late = slopes or {}, late or {}
+    slopes, late, bounce = slopes or {}, late or {}, bounce or {}
     grid = np.arange(0, FIRST + PERIOD * len(program) + 2e-9, STEP)
     traces = {name: Trace() for name in ["v(wl_en)", "v(we)", "v(speed)", "v(xharness.skew_ramp)"]}
     traces["v(xmacro.sae)"] = Trace(VDD if sense_edge < 0 else 0)
@@ -91,7 +93,13 @@ def run(sense=(1.0e-9, 1.5e-9), output=(1.7e-9, 2.4e-9), slopes=None, swap_colum
             trace = traces[f"v(xmacro.{low}{bit})"]
             trace.move(start + 2.75e-9, VDD - slope * 4.5e-9, ramp=4.5e-9)
             trace.move(start + 5.5e-9, VDD, ramp=STEP)
-            traces[f"v(q{bit})"].move(start + late.get(number, (output[mode],))[0], VDD * (word >> bit & 1))
+            if number in held:
+                continue
+            moved = start + late.get(number, (output[mode],))[0]
+            last = traces[f"v(q{bit})"].points[-1][1]
+            traces[f"v(q{bit})"].move(moved, VDD * (word >> bit & 1))
+            if bounce.get(number) == bit:
+                traces[f"v(q{bit})"].move(moved + 0.5e-9, last)
     wave = {name: trace.on(grid) for name, trace in traces.items()}
     wave["i(vmacro)"] = current
     wave["time"] = grid
@@ -107,7 +115,7 @@ def write(path, wave):
 # Known answers
 # ------------------------------------------------------------------------------
 def test_known_answers():
-    figures = read.measure(run(), VDD)
+    figures, missing = read.measure(run(), VDD)
     assert figures["access_fast_ns"] == pytest.approx(1.5, abs=2e-3)
     assert figures["access_robust_ns"] == pytest.approx(2.2, abs=2e-3)
     assert figures["split_fast_mv"] == pytest.approx(100, abs=0.5)
@@ -121,13 +129,14 @@ def test_known_answers():
     assert figures["split_fast_after_robust_mv"] == pytest.approx(100, abs=0.5)
     assert figures["access_fast_after_robust_ns"] == pytest.approx(1.5, abs=2e-3)
     assert figures["reads_fast"] == 3 and figures["reads_robust"] == 2
+    assert missing == {}
 
 
 # Cycle 2 follows a write and cycle 3 does not.
 @pytest.mark.parametrize("slopes, after_write", [({(2, 3): 0.1e9, (3, 7): 0.12e9}, 50),
                                                  ({(2, 3): 0.12e9, (3, 7): 0.1e9}, 60)])
 def test_least_split_in_either_order(slopes, after_write):
-    figures = read.measure(run(slopes=slopes), VDD)
+    figures, missing = read.measure(run(slopes=slopes), VDD)
     assert figures["split_fast_mv"] == pytest.approx(50, abs=0.5)
     assert figures["split_fast_after_write_mv"] == pytest.approx(after_write, abs=0.5)
 
@@ -136,7 +145,7 @@ def test_least_split_in_either_order(slopes, after_write):
 @pytest.mark.parametrize("slopes, after_robust", [({(7, 4): 0.1e9, (3, 7): 0.12e9}, 50),
                                                   ({(7, 4): 0.12e9, (3, 7): 0.1e9}, 60)])
 def test_least_split_after_a_robust_read_in_either_order(slopes, after_robust):
-    figures = read.measure(run(slopes=slopes), VDD)
+    figures, missing = read.measure(run(slopes=slopes), VDD)
     assert figures["split_fast_mv"] == pytest.approx(50, abs=0.5)
     assert figures["split_fast_after_robust_mv"] == pytest.approx(after_robust, abs=0.5)
 
@@ -144,7 +153,7 @@ def test_least_split_after_a_robust_read_in_either_order(slopes, after_robust):
 @pytest.mark.parametrize("late, after_robust", [({7: (2.5e-9, 1e-9), 3: (2.2e-9, 1e-9)}, 2.3),
                                                 ({7: (2.2e-9, 1e-9), 3: (2.5e-9, 1e-9)}, 2.0)])
 def test_slowest_fast_read_after_a_robust_read_in_either_order(late, after_robust):
-    figures = read.measure(run(late=late), VDD)
+    figures, missing = read.measure(run(late=late), VDD)
     assert figures["access_fast_ns"] == pytest.approx(2.3, abs=2e-3)
     assert figures["access_fast_after_robust_ns"] == pytest.approx(after_robust, abs=2e-3)
 
@@ -161,6 +170,29 @@ def test_no_timed_fast_read_after_a_robust_read_of_the_complement_fails(program)
         read.measure(run(program=program), VDD)
 
 
+# A timed read that returns a wrong word leaves its access without a value
+# and every other figure in place: the fast read after the robust read
+# (cycle 7), and cycle 7 with one output that moves and falls back.
+@pytest.mark.parametrize("held, bounce", [((7,), None), ((), {7: 4})])
+def test_wrong_timed_read_has_no_access(held, bounce):
+    figures, missing = read.measure(run(held=held, bounce=bounce), VDD)
+    assert missing == {name: f"the read at {(FIRST + 7 * PERIOD) * 1e9:.2f} ns does not return its word"
+                       for name in ("access_fast_ns", "access_fast_after_robust_ns")}
+    assert not set(missing) & set(figures)
+    assert figures["access_robust_ns"] == pytest.approx(2.2, abs=2e-3)
+    assert figures["split_fast_after_robust_mv"] == pytest.approx(100, abs=0.5)
+
+
+# A wrong fast read of 15 (cycle 3) also leaves the outputs of the robust
+# read of 0 (cycle 5) where they were, so that neither mode is timed.
+def test_read_after_a_wrong_read_has_no_access():
+    figures, missing = read.measure(run(held=(3,)), VDD)
+    assert missing["access_fast_ns"] == f"the read at {(FIRST + 3 * PERIOD) * 1e9:.2f} ns does not return its word"
+    assert missing["access_robust_ns"] == (f"the read at {(FIRST + 5 * PERIOD) * 1e9:.2f} ns leaves an output "
+                                           "where it was, after a wrong read")
+    assert figures["access_fast_after_robust_ns"] == pytest.approx(1.5, abs=2e-3)
+
+
 # A read of the row just written does not follow a write of another row.
 def test_read_of_the_row_just_written_fails():
     program = PROGRAM[:4] + [(True, False, 0, False)] + PROGRAM[5:]
@@ -169,7 +201,7 @@ def test_read_of_the_row_just_written_fails():
 
 
 def test_least_robust_split_after_a_write_is_taken():
-    figures = read.measure(run(slopes={(5, 9): 0.15e9}), VDD)
+    figures, missing = read.measure(run(slopes={(5, 9): 0.15e9}), VDD)
     assert figures["split_robust_mv"] == pytest.approx(150, abs=0.5)
     assert figures["split_robust_after_write_mv"] == pytest.approx(150, abs=0.5)
 
@@ -183,7 +215,7 @@ def test_read_after_an_idle_cycle_does_not_follow_the_write():
 # A skewed fast read of 0 after a write of 15: in the split, not in access or energy.
 def test_skewed_read_counts_in_the_split_only():
     program = PROGRAM + [(True, True, 15, True), (False, True, 0, True)]
-    figures = read.measure(run(program=program, slopes={(9, 2): 0.08e9}, late={9: (3.5e-9, 3e-9)}), VDD)
+    figures, missing = read.measure(run(program=program, slopes={(9, 2): 0.08e9}, late={9: (3.5e-9, 3e-9)}), VDD)
     assert figures["split_fast_mv"] == pytest.approx(40, abs=0.5)
     assert figures["split_fast_after_write_mv"] == pytest.approx(40, abs=0.5)
     assert figures["access_fast_ns"] == pytest.approx(1.5, abs=2e-3)
@@ -192,11 +224,11 @@ def test_skewed_read_counts_in_the_split_only():
 
 
 def test_split_against_the_data_is_negative():
-    assert read.measure(run(swap_column=5), VDD)["split_fast_mv"] == pytest.approx(-100, abs=0.5)
+    assert read.measure(run(swap_column=5), VDD)[0]["split_fast_mv"] == pytest.approx(-100, abs=0.5)
 
 
 def test_slowest_read_is_taken():
-    figures = read.measure(run(output=(1.7e-9, 3.4e-9)), VDD)
+    figures, missing = read.measure(run(output=(1.7e-9, 3.4e-9)), VDD)
     assert figures["access_robust_ns"] == pytest.approx(3.2, abs=2e-3)
     assert figures["access_fast_ns"] == pytest.approx(1.5, abs=2e-3)
 
@@ -219,6 +251,14 @@ def test_command_prints_figures(tmp_path):
     done = command(tmp_path / "read.data")
     assert done.returncode == 0
     assert "access_fast_ns = 1.5" in done.stdout
+
+
+def test_command_names_access_without_value(tmp_path):
+    write(tmp_path / "read.data", run(held=(7,)))
+    done = command(tmp_path / "read.data")
+    assert done.returncode == 0
+    assert "access_fast_ns =" not in done.stdout and "access_fast_ns has no value" in done.stdout
+    assert "split_fast_mv = 100" in done.stdout
 
 
 def test_missing_file_fails(tmp_path):

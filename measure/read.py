@@ -218,11 +218,10 @@ def timing(figures, missing, name, timed):
         when = f"the read at {read['start'] * 1e9:.2f} ns"
         if not read["right"]:
             missing[name] = f"{when} does not return its word"
-        elif not read["edges"]:
-            missing[name] = f"{when} leaves an output where it was, after a wrong read"
-        else:
-            continue
-        return
+            return
+        if not read["edges"]:
+            missing[name] = f"{when} returns its word without moving every output after the address edge"
+            return
     figures[name] = 1e9 * max(read["edges"][1] - read["edges"][0] for read in timed)
 
 

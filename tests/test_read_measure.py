@@ -188,8 +188,8 @@ def test_wrong_timed_read_has_no_access(held, bounce):
 def test_read_after_a_wrong_read_has_no_access():
     figures, missing = read.measure(run(held=(3,)), VDD)
     assert missing["access_fast_ns"] == f"the read at {(FIRST + 3 * PERIOD) * 1e9:.2f} ns does not return its word"
-    assert missing["access_robust_ns"] == (f"the read at {(FIRST + 5 * PERIOD) * 1e9:.2f} ns leaves an output "
-                                           "where it was, after a wrong read")
+    assert missing["access_robust_ns"] == (f"the read at {(FIRST + 5 * PERIOD) * 1e9:.2f} ns returns its word "
+                                           "without moving every output after the address edge")
     assert figures["access_fast_after_robust_ns"] == pytest.approx(1.5, abs=2e-3)
 
 

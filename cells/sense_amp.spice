@@ -20,19 +20,18 @@ XMisb  inn  iso blb  vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=
 * StrongARM latch
 * ------------------------------------------------------------------------------
 * tail
-* one 2.0/0.15 finger: the input pair sets the current, a second finger only
-* loads sae
-XMtl0  tail sae vss  vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 2.0/0.15 in two 1.0 fingers about the input pair's tail: the input pair sets
+* the current, a wider tail only loads sae
+XMtl0  tail sae vss  vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMtl1  tail sae vss  vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * input pair
-* three 2.0/1.0 fingers a side: 2.3 mV pair sigma, and a low current density
+* two 3.0/1.0 fingers a side: 2.2 mV pair sigma, and a low current density
 * that keeps the cross nfets' offset at about 0.35 mV per mV at the input
-XMia0  xa   inp tail vss sky130_fd_pr__nfet_01v8 w=2.0 l=1.0 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMia1  xa   inp tail vss sky130_fd_pr__nfet_01v8 w=2.0 l=1.0 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMia2  xa   inp tail vss sky130_fd_pr__nfet_01v8 w=2.0 l=1.0 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMib0  xb   inn tail vss sky130_fd_pr__nfet_01v8 w=2.0 l=1.0 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMib1  xb   inn tail vss sky130_fd_pr__nfet_01v8 w=2.0 l=1.0 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMib2  xb   inn tail vss sky130_fd_pr__nfet_01v8 w=2.0 l=1.0 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMia0  xa   inp tail vss sky130_fd_pr__nfet_01v8 w=3.0 l=1.0 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMia1  xa   inp tail vss sky130_fd_pr__nfet_01v8 w=3.0 l=1.0 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMib0  xb   inn tail vss sky130_fd_pr__nfet_01v8 w=3.0 l=1.0 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMib1  xb   inn tail vss sky130_fd_pr__nfet_01v8 w=3.0 l=1.0 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * cross-coupled nfets
 * two 2.0/0.25 fingers a side: 7.2 mV pair sigma at 0.35 mV per mV. Longer
@@ -43,9 +42,12 @@ XMnb0  ob   oa  xb   vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.25 ad=0.58 as=0.58 pd
 XMnb1  ob   oa  xb   vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * cross-coupled pfets
-* 2.0/0.3: 10.7 mV pair sigma, acts only late in regeneration
-XMpa   oa   ob  vdd  vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMpb   ob   oa  vdd  vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* two 1.0/0.3 fingers a side: 10.7 mV pair sigma, acts only late in
+* regeneration
+XMpa0  oa   ob  vdd  vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpa1  oa   ob  vdd  vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpb0  ob   oa  vdd  vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpb1  ob   oa  vdd  vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * reset
 * 1.0/0.15: restores every node within the precharge phase, equal on both

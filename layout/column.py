@@ -11,18 +11,17 @@ import klayout.db as db
 # ------------------------------------------------------------------------------
 # Sense amplifier sizes
 # ------------------------------------------------------------------------------
-# Copied by hand from the sense amplifier schematic. A change of its sizes or
-# finger counts is made here alone. Fingers of the 2 um devices are drawn as
-# repeated instances, named NAME0, NAME1, ... in the schematic. The wide
-# fingers must stay 2 um, the width that the slice channels leave, and the
-# isolation and cross-coupled pfets are drawn as one finger a side.
+# Copied by hand from the sense amplifier schematic. A change of its sizes is
+# made here alone, and the rows, gates and links follow it. The input pair,
+# cross-coupled nfets and cross-coupled pfets are 2 x 2 quads, two fingers a
+# side, named NAME0 and NAME1 in the schematic.
 #              W     L     fingers
 SENSE_AMP = {
     "is":    (2.0,  0.50, 1),    # XMisa XMisb, isolation pfets
-    "tl":    (2.0,  0.15, 1),    # XMtl*, tail
-    "ia":    (2.0,  1.00, 3),    # XMia* XMib*, input pair
+    "ia":    (3.0,  1.00, 2),    # XMia* XMib*, input pair
+    "tl":    (1.0,  0.15, 2),    # XMtl*, tail
     "na":    (2.0,  0.25, 2),    # XMna* XMnb*, cross-coupled nfets
-    "pa":    (2.0,  0.30, 1),    # XMpa XMpb, cross-coupled pfets
+    "pa":    (1.0,  0.30, 2),    # XMpa* XMpb*, cross-coupled pfets
     "ro":    (1.0,  0.15, 1),    # XMroa XMrob XMrxa XMrxb, reset
     "bn":    (0.5,  0.15, 1),    # XMban XMbbn, buffer nfets
     "bp":    (1.0,  0.15, 1),    # XMbap XMbbp, buffer pfets
@@ -35,9 +34,9 @@ SENSE_AMP = {
     "on":    (0.75, 0.15, 1),    # XMon, output nfet
 }
 
-WIDE = ("is", "tl", "ia", "na", "pa")
-assert all(SENSE_AMP[key][0] == 2.0 for key in WIDE), "wide fingers must be 2 um"
-assert SENSE_AMP["is"][2] == 1 and SENSE_AMP["pa"][2] == 1, "one isolation and pfet finger a side"
+assert all(SENSE_AMP[key][2] == 2 for key in ("ia", "na", "pa")), "each quad holds two fingers a side"
+assert SENSE_AMP["tl"][2] == 2, "the tail is two fingers about the input pair's tail"
+assert all(SENSE_AMP[key][2] == 1 for key in SENSE_AMP if key not in ("ia", "na", "pa", "tl"))
 
 # ------------------------------------------------------------------------------
 # Layers
@@ -486,27 +485,65 @@ def precharge(y0):
     box("nsdm", 0.0, y_tap - 0.13, WIDTH, y1)
     return y1
 
-
 # ------------------------------------------------------------------------------
-# Sense amplifier tracks
+# Sense amplifier floorplan
 # ------------------------------------------------------------------------------
-# Nets that cross sections run on met2; devices reach them by li straps and
-# stacked contacts, and poly contacts sit in the side channels. Every track
-# of the latch has its mirror image about the vdd rail, and a mirrored pair
-# is drawn over the same length. Capacitance on xa, xb, oa or ob moves the
-# threshold by 20 to 70 mV per fF, so the two sides must extract alike.
-TRACK = {
-    "inp": X_BL, "ob": X_BL + 0.4, "xb": X_BL + 0.8,
-    "inn": X_BLB, "oa": X_BLB - 0.4, "xa": X_BLB - 0.8,
-}
-X_SAE = (X_BL + 1.195, X_BLB - 1.195)  # sae on both inner tracks
-X_POLY = (WIDTH - X_RIGHT_POLY, X_RIGHT_POLY)
-X_ISO = (X_VDD - 0.48, X_VDD + 0.48)  # iso landings beside the vdd rail
+# Every pair sits in a 2 x 2 common-centroid quad of rows, A B over B A, with
+# the devices' width running down the slice. Each row is drawn as its left
+# island and that island's mirror image about the vdd rail with A and B
+# exchanged, so the two sides of a pair extract alike. A net of a pair
+# changes sides only at a few short met1 jumps, and where a pair jumps twice
+# the two jumps give each side the same shape once.
+SWAP = {"xa": "xb", "oa": "ob", "inp": "inn", "sa": "sb", "q": "qb", "sq": "sqb"}
+SWAP.update({value: key for key, value in list(SWAP.items())})
+X_ISLAND = 0.61                       # outer diffusion edge of the pair rows
+X_OUTER = X_ISLAND + END / 2          # outer straps of the pair rows
+X_PIN = 0.4                           # poly contacts beside the outer straps
 MARGIN = 0.2                          # licon row margin on wide strips
-SHIELD = 0.52                         # gap between pair islands, holds a vss li shield
-ROW = 0.52                            # cross nfet diffusions, room for the gate drops
-
+X_ISO = (X_VDD - 0.48, X_VDD + 0.48)  # iso landings beside the vdd rail
 REACH = {}                            # (net, track x): [y of every via on it]
+
+
+def mirror(x):
+    return WIDTH - x
+
+
+def swapped(items):
+    """The mirror image of a row's items, A and B exchanged."""
+    return [(item[0], SWAP.get(item[1], item[1])) + tuple(item[2:]) for item in reversed(items)]
+
+
+def extent(items):
+    """Length of a row's items as Chain lays them out."""
+    total = 0.0
+    for number, item in enumerate(items):
+        if item[0] == "g":
+            total += item[2]
+        elif item[0] == "u":
+            total += BETWEEN
+        elif len(item) > 2:
+            total += item[2]
+        else:
+            total += END if number in (0, len(items) - 1) else SHARED
+    return total
+
+
+def row(x0, y_top, width, items, margin=0.06):
+    """Diffusion row under y_top, gates crossing it down the slice."""
+    return Chain(x0, y_top - width, width, items, vertical=False, margin=margin)
+
+
+def pair_row(y_top, width, items, margin=MARGIN):
+    """Left island from X_ISLAND and its mirror image, nets exchanged."""
+    left = row(X_ISLAND, y_top, width, items, margin)
+    right = row(WIDTH - X_ISLAND - extent(items), y_top, width, swapped(items), margin)
+    return left, right
+
+
+def pbox(layer, x0, y0, x1, y1):
+    """A box and its mirror image."""
+    box(layer, x0, y0, x1, y1)
+    box(layer, mirror(x0), y0, mirror(x1), y1)
 
 
 def note(net, x, y):
@@ -521,81 +558,88 @@ def drop(x, y, net=None):
         note(net, x, y)
 
 
-def strap(y, x_to):
-    """Extend a chain's li strap at y sideways to x_to."""
-    if x_to < X_VDD:
-        box("li", x_to - 0.085, y - 0.085, X_STRIP[0] + 0.3, y + 0.085)
-    else:
-        box("li", X_STRIP[1] - 0.3, y - 0.085, x_to + 0.085, y + 0.085)
+def strap_bottom(chain, x, y):
+    """li from a row's strap at x down to y."""
+    box("li", x - 0.085, y - 0.085, x + 0.085, chain.across[0] + 0.2)
 
 
-def gate_out(y, x_contact):
-    """Poly from a strip gate at y out to a contact at x_contact."""
-    edge = X_STRIP[0] if x_contact < X_VDD else X_STRIP[1]
-    box("poly", min(edge, x_contact), y - 0.075, max(edge, x_contact), y + 0.075)
-    poly_contact(x_contact, y, horizontal=False)
+def strap_top(chain, x, y):
+    """li from a row's strap at x up to y."""
+    box("li", x - 0.085, chain.across[1] - 0.2, x + 0.085, y + 0.085)
 
 
-def wide_chain(y_top, items):
-    """Vertical 2 um chain with the narrower licon rows of the wide strips."""
-    return Chain(y_top, X_STRIP[0], 2.0, items, margin=MARGIN)
-
-
-def centroid_slots(count, balanced=False):
-    """Island order of a pair, A first, with equal centroids.
-
-    An odd count needs one empty slot, which holds a dummy. A balanced order
-    also gives both sides the same number of island faces next to a dummy.
-    """
-    for empty in (0, 1, 2):
-        size = 2 * count + empty
-        for code in range(3 ** size):
-            labels = []
-            for slot in range(size):
-                code, digit = divmod(code, 3)
-                labels.append("AB"[digit] if digit < 2 else None)
-            if (labels[0] != "A" or labels[-1] is None or labels.count(None) != empty
-                    or labels.count("A") != count):
-                continue
-            a = sum(i for i, label in enumerate(labels) if label == "A")
-            b = sum(i for i, label in enumerate(labels) if label == "B")
-            if a == b and (not balanced or dummy_faces(labels, "A") == dummy_faces(labels, "B")):
-                return labels
-    raise ValueError("no common-centroid order for %d fingers" % count)
-
-
-def dummy_faces(labels, side):
-    """Faces of one side's islands that meet a dummy, the section ends included."""
-    padded = [None] + labels + [None]
-    return sum((padded[i - 1] is None) + (padded[i + 1] is None)
-               for i in range(1, len(padded) - 1) if padded[i] == side)
-
-
-def shield(y):
-    """Slice-wide vss li between two pair islands."""
-    box("li", -0.085, y - 0.085, WIDTH + 0.085, y + 0.085)
-    drop(0.0, y)
-    drop(WIDTH, y)
-
-
-def dummy_island(y_top, length, rail):
-    """A finger with gate, source and drain on its rail, tied on both sides."""
-    chain = wide_chain(y_top, [("d", rail), ("g", rail, length), ("d", rail)])
-    for y in chain.centres(rail):
-        strap(y, 0.0)
-        strap(y, WIDTH)
-        drop(0.0, y)
-        drop(WIDTH, y)
-    y_gate, = chain.centres(rail, "g")
-    y_upper, y_lower = chain.centres(rail)
-    for x in X_POLY:
-        gate_out(y_gate, x)
-        box("li", x - 0.085, y_lower, x + 0.085, y_upper)
-    return chain.end
+def gate(chain, net):
+    """x span of a row's first gate on net."""
+    for item, a, b in chain.spans:
+        if item[0] == "g" and item[1] == net:
+            return a, b
+    raise ValueError("no gate on " + net)
 
 
 # ------------------------------------------------------------------------------
-# Sense amplifier core
+# Links between the rows of a quad
+# ------------------------------------------------------------------------------
+def crossover(x_left, x_right, upper, lower, y_first, y_second):
+    """The upper row's right strap to the lower row's left strap (first), and
+    the upper left strap to the lower right strap (second).
+
+    Each runs as an li stub from the upper strap, a met1 line at its own
+    height and a met1 drop onto the lower strap. The second's stub turns
+    inward before its mcon, clear of the first's drop.
+    """
+    y_upper, y_lower = upper.across[0], lower.across[1]
+    y_into = y_lower - 0.25
+    x_turn = x_left + 0.4
+
+    box("li", x_right - 0.085, y_first - 0.085, x_right + 0.085, y_upper + 0.2)
+    mcon(x_right, y_first)
+    box("met1", x_left - 0.07, y_first - 0.115, x_right, y_first + 0.115)
+    box("met1", x_left - 0.07, y_into, x_left + 0.07, y_first)
+    mcon(x_left, y_into, horizontal=False)
+
+    box("li", x_left - 0.085, y_second - 0.085, x_left + 0.085, y_upper + 0.2)
+    box("li", x_left - 0.085, y_second - 0.085, x_turn + 0.085, y_second + 0.085)
+    mcon(x_turn, y_second)
+    box("met1", x_turn, y_second - 0.115, x_right + 0.07, y_second + 0.115)
+    box("met1", x_right - 0.07, y_into, x_right + 0.07, y_second)
+    mcon(x_right, y_into, horizontal=False)
+
+
+def gate_to_drain(upper, lower, y_meet):
+    """On each side, the upper row's gate to the lower row's outer drain, and
+    the upper outer drain to the lower gate.
+
+    The upper gate runs on poly beside the outer straps to a contact just
+    above the lower row. The upper drain runs on li to a contact on the lower
+    gate's neck at y_meet. Mirrored, each net of the pair takes each path once.
+    """
+    y_upper, y_lower = upper.across[0], lower.across[1]
+    y_jog = y_upper - 0.2
+    y_pin = y_lower + 0.3
+    up0, up1 = gate(upper, upper.spans[1][0][1])
+    low0, low1 = gate(lower, lower.spans[1][0][1])
+    x_meet = (low0 + low1) / 2
+
+    # upper gate, poly out past the outer strap and down
+    pbox("poly", up0, y_jog - 0.075, up1, y_upper)
+    pbox("poly", X_PIN - 0.075, y_jog - 0.075, up1, y_jog + 0.075)
+    pbox("poly", X_PIN - 0.075, y_pin, X_PIN + 0.075, y_jog)
+    for x in (X_PIN, mirror(X_PIN)):
+        poly_contact(x, y_pin, horizontal=False)
+    pbox("li", X_PIN - 0.085, y_pin - 0.085, X_OUTER + 0.085, y_pin + 0.085)
+    pbox("li", X_OUTER - 0.085, y_lower - 0.2, X_OUTER + 0.085, y_pin + 0.085)
+
+    # upper drain, li down to the lower gate's neck
+    pbox("li", X_OUTER - 0.085, y_meet - 0.085, X_OUTER + 0.085, y_upper + 0.2)
+    pbox("li", X_OUTER - 0.085, y_meet - 0.165, x_meet, y_meet + 0.165)
+    pbox("poly", low0, y_lower, low1, y_meet)
+    for x in (x_meet, mirror(x_meet)):
+        poly_contact(x, y_meet, horizontal=False)
+    pbox("npc", X_PIN - 0.185, y_pin - 0.185, x_meet + 0.185, y_meet + 0.185)
+
+
+# ------------------------------------------------------------------------------
+# Isolation
 # ------------------------------------------------------------------------------
 def din_inverter(y_top):
     """din to din_b beside the write driver, nfet row then pfet row."""
@@ -619,10 +663,9 @@ def din_inverter(y_top):
     return nfet, pfet, x_gate, x_rail, y_n, y_p, y_contact, y_p_top - p_w
 
 
-def sense_core(y_top, x_din, y_din):
-    """Inverter, isolation, latch pairs, reset, input pair and tail, going down."""
-    l_is, l_pa = SENSE_AMP["is"][1], SENSE_AMP["pa"][1]
-    w_ro, l_ro = SENSE_AMP["ro"][:2]
+def isolation(y_top, x_din, y_din):
+    """din inverter, then the two isolation pfets side by side."""
+    w_is, l_is = SENSE_AMP["is"][:2]
 
     # din inverter
     nfet, pfet, x_gate, x_rail, y_n, y_p, y_contact, y = din_inverter(y_top)
@@ -649,28 +692,21 @@ def sense_core(y_top, x_din, y_din):
     # to vss.
     y_iso = y - 0.475
     y_diff = y_iso - 0.335
-    y_low = y_diff - 2.0
-    y_out = y_low - 0.35
-    for side, x_edge, net, out in ((1, X_BL - 0.14, "bl", "inp"), (-1, X_BLB + 0.14, "blb", "inn")):
-        x_gate = x_edge + side * 0.28
-        x_out = x_gate + side * l_is
-        x_far = x_out + side * 0.28
-        box("diff", x_edge, y_diff, x_far, y_low)
-        box("poly", x_gate, y_iso + 0.075, x_out, y_low - 0.13)
-        x_track = X_BL if side > 0 else X_BLB
-        for x, name in ((x_track, net), ((x_out + x_far) / 2, out)):
-            cuts = cut_centres(y_low, y_diff, margin=MARGIN)
-            for c in cuts:
-                licon(x, c)
-            box("li", x - 0.085, cuts[0] - 0.165, x + 0.085, cuts[-1] + 0.165)
-        drop(x_track, (y_diff + y_low) / 2, net)
-        x_mid = (x_out + x_far) / 2
-        box("li", min(x_mid, x_track) - 0.085, y_out - 0.085, max(x_mid, x_track) + 0.085, y_out + 0.085)
-        box("li", x_mid - 0.085, y_out - 0.085, x_mid + 0.085, y_low + 0.2)
-        drop(x_track, y_out, out)
+    y_low = y_diff - w_is
+    cuts = cut_centres(y_low, y_diff, margin=MARGIN)
+    x_edge = X_BL - 0.14
+    x_input = x_edge + END + l_is + END / 2
+    pbox("diff", x_edge, y_diff, x_input + END / 2, y_low)
+    pbox("poly", x_edge + END, y_iso + 0.075, x_edge + END + l_is, y_low - 0.13)
+    for x in (X_BL, x_input, mirror(x_input), X_BLB):
+        for c in cuts:
+            licon(x, c)
+    pbox("li", X_BL - 0.085, cuts[0] - 0.165, X_BL + 0.085, cuts[-1] + 0.165)
+    drop(X_BL, (y_diff + y_low) / 2, "bl")
+    drop(X_BLB, (y_diff + y_low) / 2, "blb")
     box("poly", X_BL + 0.14, y_iso - 0.075, X_BLB - 0.14, y_iso + 0.075)
 
-    # iso rides on met3 over the vdd rail, away from the latch tracks
+    # iso rides on met3 over the vdd rail, away from the latch
     for x in X_ISO:
         poly_contact(x, y_iso)
         mcon(x, y_iso)
@@ -679,77 +715,469 @@ def sense_core(y_top, x_din, y_din):
     box("met1", X_ISO[0] - 0.1, y_iso - 0.145, X_ISO[1] + 0.1, y_iso + 0.145)
     box("met3", X_ISO[0] - 0.165, y_iso - 0.165, X_ISO[1] + 0.165, y_iso + 0.165)
 
-    # cross-coupled pfets, a dummy at each end
-    y = y_out - 0.75
-    top_half = wide_chain(y, [("d", "vdd"), ("g", "vdd", l_pa), ("d", "vdd"),
-                              ("g", "ob", l_pa), ("d", "oa")])
-    bottom_half = wide_chain(top_half.end - 0.27, [("d", "ob"), ("g", "oa", l_pa), ("d", "vdd"),
-                                                   ("g", "vdd", l_pa), ("d", "vdd")])
-    for chain in (top_half, bottom_half):
-        for y_net in chain.centres("vdd"):
-            drop(X_VDD, y_net)
-    y_oa, = top_half.centres("oa")
-    strap(y_oa, TRACK["oa"])
-    drop(TRACK["oa"], y_oa, "oa")
-    y_ob, = bottom_half.centres("ob")
-    strap(y_ob, TRACK["ob"])
-    drop(TRACK["ob"], y_ob, "ob")
-    y_g, = top_half.centres("ob", "g")
-    gate_out(y_g, X_POLY[0])
-    box("li", X_POLY[0], y_g - 0.085, TRACK["ob"] + 0.085, y_g + 0.085)
-    drop(TRACK["ob"], y_g, "ob")
-    y_g, = bottom_half.centres("oa", "g")
-    gate_out(y_g, X_POLY[1])
-    box("li", TRACK["oa"] - 0.085, y_g - 0.085, X_POLY[1], y_g + 0.085)
-    drop(TRACK["oa"], y_g, "oa")
-    # Each dummy gate is tied on both sides, so that the oa and ob tracks
-    # pass the same vdd straps.
-    for chain, y_rail, net in ((top_half, top_half.centres("vdd")[0], "ob"),
-                               (bottom_half, bottom_half.centres("vdd")[-1], "oa")):
-        y_g, = chain.centres("vdd", "g")
-        y_signal, = chain.centres(net, "g")
-        for x in X_POLY:
-            gate_out(y_g, x)
-            strap(y_rail, x)
-            box("li", x - 0.085, min(y_g, y_rail), x + 0.085, max(y_g, y_rail))
-        x = X_POLY[0] if net == "ob" else X_POLY[1]
-        box("npc", x - 0.185, min(y_g, y_signal) - 0.185, x + 0.185, max(y_g, y_signal) + 0.185)
+    box("nwell", 0.0, y_low - 0.2, WIDTH, y_well_top)
+    box("psdm", 0.0, y_low - 0.3, WIDTH, y_p - 0.545)
+    return y_low, cuts[-1] + 0.165, y_iso, x_input
 
-    # reset pfets, two narrow strips under the xa and xb tracks
-    y = bottom_half.end - 0.27
-    resets = []
-    for x_centre, near, far in ((TRACK["xb"], "xb", "ob"), (TRACK["xa"], "xa", "oa")):
-        chain = Chain(y, x_centre - w_ro / 2, w_ro, [
-            ("d", near), ("g", "sae", l_ro), ("d", "vdd"), ("g", "sae", l_ro), ("d", far)])
-        resets.append(chain)
-        y_near, = chain.centres(near)
-        drop(x_centre, y_near, near)
-        y_vdd, = chain.centres("vdd")
-        box("li", min(x_centre, X_VDD) - 0.085, y_vdd - 0.085, max(x_centre, X_VDD) + 0.085, y_vdd + 0.085)
-        y_far, = chain.centres(far)
-        box("li", min(x_centre, TRACK[far]) - 0.085, y_far - 0.085,
-            max(x_centre, TRACK[far]) + 0.085, y_far + 0.085)
-        drop(TRACK[far], y_far, far)
-        side = -1 if x_centre < X_VDD else 1
-        x_bar = x_centre + side * (w_ro / 2 + 0.2)
-        gates = chain.centres("sae", "g")
-        for y_gate in gates:
-            box("poly", x_centre, y_gate - 0.075, x_bar + 0.075 * side, y_gate + 0.075)
-        y_sae = chain.end - 0.3
-        box("poly", x_bar - 0.075, y_sae, x_bar + 0.075, gates[0] + 0.075)
-        poly_contact(x_bar, y_sae, horizontal=False)
-        mcon(x_bar, y_sae, pad=False)
-    drop(X_VDD, resets[0].centres("vdd")[0])
-    y_sae = resets[0].end - 0.3
-    control_line("sae", y_sae)
-    for x in X_SAE:
-        via(x, y_sae)
-        note("sae", x, y_sae)
-    y_well_bottom = y_sae - 0.3
-    box("nwell", 0.0, y_well_bottom, WIDTH, y_well_top)
-    box("psdm", 0.0, y_well_bottom - 0.2, WIDTH, y_p - 0.545)
 
-    return y_well_bottom, y_iso, y_sae
+# ------------------------------------------------------------------------------
+# Input pair
+# ------------------------------------------------------------------------------
+def input_quad(y_low, y_strap, x_input):
+    """Dummy row, then the input quad. Returns the lower row."""
+    width, length = SENSE_AMP["ia"][:2]
+    tail = WIDTH - 2 * (X_ISLAND + END + length)
+    assert tail >= SHARED - 1e-9, "input fingers too long for the slice"
+    x_land = X_ISLAND + END + length - 0.28   # inn lands on the lower row's left gate
+
+    def quad_row(y_top, left, right):
+        a, b = left
+        return row(X_ISLAND, y_top, width, [("d", a), ("g", right[0], length), ("d", "tail", tail),
+                                             ("g", right[1], length), ("d", b)], MARGIN)
+
+    # dummy row, every terminal on vss
+    y = y_low - 0.54
+    dummy = row(X_ISLAND, y, 0.42, [("d", "vss"), ("g", "vss", length), ("d", "vss", tail),
+                                     ("g", "vss", length), ("d", "vss")])
+    y_mid = y - 0.21
+    y = y - 0.42
+    x_tie = X_ISLAND + END + length - 0.19
+    y_tie = y - 0.275
+    pbox("poly", x_tie - 0.165, y_tie, x_tie + 0.165, y)
+    for x in (x_tie, mirror(x_tie)):
+        poly_contact(x, y_tie)
+    box("li", x_tie - 0.165, y_tie - 0.085, mirror(x_tie) + 0.165, y_tie + 0.085)
+    box("li", X_VDD - 0.085, y_tie, X_VDD + 0.085, y_mid)
+    box("met1", 0.0, y_mid - 0.115, WIDTH, y_mid + 0.115)
+    for x in (X_OUTER, X_VDD, mirror(X_OUTER)):
+        mcon(x, y_mid, pad=False)
+    for x in (0.0, WIDTH):
+        via(x, y_mid)
+
+    # first row, gates taken from above
+    y = y - 1.03
+    for x in (x_input, mirror(x_input)):
+        poly_contact(x, y + 0.275)
+        box("poly", x - 0.165, y, x + 0.165, y + 0.275)
+    pbox("npc", x_input - 0.185, y + 0.09, x_tie + 0.185, y_tie + 0.185)
+    first = quad_row(y, ("xa", "xb"), ("inp", "inn"))
+    y_first = y - width
+
+    # Both inputs change sides once between the rows, each with an li stub
+    # from above and a met1 line to a contact on the lower row's gate. The
+    # outer drains change sides by a crossover whose lines enclose the input
+    # lines, so each input line runs beside its own side's drain line.
+    y_a = y_first - 0.2
+    y_inn = y_a - 0.4
+    y_inp = y_inn - 0.4
+    y_b = y_inp - 0.4
+    y = y_b - 0.22
+    second = quad_row(y, ("xb", "xa"), ("inn", "inp"))
+    for x_from, x_to, y_line in ((x_input, mirror(x_land), y_inp), (mirror(x_input), x_land, y_inn)):
+        box("li", x_from - 0.085, y_line - 0.085, x_from + 0.085, y_strap)
+        mcon(x_from, y_line)
+        mcon(x_to, y_line)
+        box("met1", min(x_from, x_to) - 0.145, y_line - 0.115, max(x_from, x_to) + 0.145, y_line + 0.115)
+        poly_contact(x_to, y_line, horizontal=False)
+        box("poly", x_to - 0.135, y, x_to + 0.135, y_line)
+    crossover(X_OUTER, mirror(X_OUTER), first, second, y_a, y_b)
+    box("li", X_VDD - 0.085, y - 0.2, X_VDD + 0.085, y_first + 0.2)
+
+    # substrate taps beside the crossover
+    y_tap = (y_first + y) / 2
+    pbox("tap", 0.14, y_tap - 0.205, 0.52, y_tap + 0.205)
+    for x in (0.33, mirror(0.33)):
+        licon(x, y_tap)
+    pbox("li", -0.085, y_tap - 0.085, 0.495, y_tap + 0.085)
+    for x in (0.0, WIDTH):
+        drop(x, y_tap)
+    pbox("psdm", 0.0, y_tap - 0.33, 0.645, y_tap + 0.33)
+    return dummy, first, second, y_tap
+
+
+# ------------------------------------------------------------------------------
+# Latch
+# ------------------------------------------------------------------------------
+def latch(second):
+    """Cross-coupled nfet quad, tail, cross-coupled pfet quad with the resets.
+
+    The nfet and pfet quads face each other across the tail, so the gates of
+    their inner rows run through as one poly column each. Returns the lower
+    pfet row.
+    """
+    w_na, l_na = SENSE_AMP["na"][:2]
+    w_pa, l_pa = SENSE_AMP["pa"][:2]
+    w_ro, l_ro = SENSE_AMP["ro"][:2]
+    w_tl, l_tl = SENSE_AMP["tl"][:2]
+    assert w_ro == w_pa, "resets share the pfet rows"
+    x_inner = X_ISLAND + END + l_na + END / 2
+
+    # inner drains of the input quad to the sources of the first nfet row
+    y = second.across[0]
+    y_jog = y - 0.25
+    y_top = y - 0.47
+    pbox("li", X_OUTER - 0.085, y_jog - 0.085, X_OUTER + 0.085, y + 0.2)
+    pbox("li", X_OUTER - 0.085, y_jog - 0.085, x_inner + 0.085, y_jog + 0.085)
+    pbox("li", x_inner - 0.085, y_top - 0.2, x_inner + 0.085, y_jog)
+    upper, _ = pair_row(y_top, w_na, [("d", "ob"), ("g", "oa", l_na), ("d", "xb")])
+
+    # sources change sides by a crossover, and drains meet gates on each side
+    y = y_top - w_na
+    y_a = y - 0.2
+    y_b = y_a - 0.55
+    y_meet = y_b - 0.42
+    y_top = y_meet - 0.72
+    lower, lower_right = pair_row(y_top, w_na, [("d", "oa"), ("g", "ob", l_na), ("d", "xa")])
+    crossover(x_inner, mirror(x_inner), upper, lower, y_a, y_b)
+    gate_to_drain(upper, lower, y_meet)
+
+    # tail, two fingers about the input pair's tail line
+    y = y_top - w_na
+    y_tail = y - 0.3
+    items = [("d", "vss"), ("g", "sae", l_tl), ("d", "tail"), ("g", "sae", l_tl), ("d", "vss")]
+    tail = row(X_VDD - extent(items) / 2, y_tail, w_tl, items, MARGIN)
+    box("li", X_VDD - 0.085, y_tail - 0.2, X_VDD + 0.085, second.across[0] + 0.2)
+    y_rail = y_tail - w_tl / 2
+    box("met1", 0.0, y_rail - 0.115, WIDTH, y_rail + 0.115)
+    for x in tail.centres("vss"):
+        mcon(x, y_rail, pad=False)
+    for x in (0.0, WIDTH):
+        via(x, y_rail)
+
+    # first pfet row, its outer drains and cross gates under the lower nfet row
+    y_tail_bottom = y_tail - w_tl
+    y_top = y_tail_bottom - 0.52
+    first, _ = pair_row(y_top, w_pa, [("d", "oa"), ("g", "ob", l_pa), ("d", "vdd"),
+                                       ("g", "sae", l_ro), ("d", "xa")])
+    n0, n1 = gate(lower, "ob")
+    pbox("poly", n0, y_top, n1, y)
+    pbox("li", X_OUTER - 0.085, y_top - 0.2, X_OUTER + 0.085, y + 0.2)
+    x_reset, = first.centres("xa")
+    y_jog = y_tail_bottom - 0.26
+    pbox("li", x_inner - 0.085, y_jog - 0.085, x_inner + 0.085, y + 0.2)
+    pbox("li", x_inner - 0.085, y_jog - 0.085, x_reset + 0.085, y_jog + 0.085)
+    pbox("li", x_reset - 0.085, y_top - 0.2, x_reset + 0.085, y_jog)
+
+    # sae joins the tail gates and the reset gates on one poly bar
+    r0, r1 = gate(first, "sae")
+    box("poly", r0, y_jog - 0.075, mirror(r0), y_jog + 0.075)
+    pbox("poly", r0, y_top, r1, y_jog)
+    for item, a, b in tail.spans:
+        if item[0] == "g":
+            box("poly", a, y_jog, b, y_tail_bottom)
+
+    # pfet sources to the vdd rail
+    x_vdd, = first.centres("vdd")
+    y_mid = y_top - w_pa / 2
+    box("met1", x_vdd - 0.145, y_mid - 0.115, mirror(x_vdd) + 0.145, y_mid + 0.115)
+    for x in (x_vdd, mirror(x_vdd)):
+        mcon(x, y_mid, pad=False)
+    via(X_VDD, y_mid)
+
+    # second pfet row, with the latch node resets
+    y = y_top - w_pa
+    y_meet = y - 0.65
+    y_top = y_meet - 0.72
+    second, _ = pair_row(y_top, w_pa, [("d", "ob"), ("g", "oa", l_pa), ("d", "vdd"),
+                                        ("g", "sae", l_ro), ("d", "ob")])
+    gate_to_drain(first, second, y_meet)
+    pbox("poly", r0, y_top, r1, y)
+
+    # the two ob drains of each half joined, sources to the vdd rail
+    y_mid = y_top - w_pa / 2
+    x_reset, = [x for x in second.centres("ob") if x > X_OUTER]
+    pbox("met1", X_OUTER - 0.145, y_mid + 0.085, x_reset + 0.145, y_mid + 0.315)
+    for x in (X_OUTER, x_reset):
+        for x_side in (x, mirror(x)):
+            mcon(x_side, y_mid + 0.2, pad=False)
+    box("met1", x_vdd - 0.145, y_mid - 0.315, mirror(x_vdd) + 0.145, y_mid - 0.085)
+    for x in (x_vdd, mirror(x_vdd)):
+        mcon(x, y_mid - 0.2, pad=False)
+    via(X_VDD, y_mid - 0.2)
+
+    return first, second, tail, r0, r1
+
+
+# ------------------------------------------------------------------------------
+# Buffers and output latch
+# ------------------------------------------------------------------------------
+def buffers(pfets, r0, r1):
+    """sae port line, the latch nodes' jumps across the slice, and the
+    buffers on the pfet quad's gate columns. Returns the nfet buffer row."""
+    w_bp, l_bp = SENSE_AMP["bp"][:2]
+    w_bn, l_bn = SENSE_AMP["bn"][:2]
+    y = pfets.across[0]
+    c0, c1 = gate(pfets, "oa")
+
+    # sae: the reset gate columns meet on a bar, and a column down the
+    # centre takes it to the isolation control
+    y_sae = y - 0.25
+    pbox("poly", r0, y_sae, r1, y)
+    box("poly", r0, y_sae - 0.075, mirror(r0), y_sae + 0.075)
+
+    # Each latch node changes sides once here, from its outer drain to a
+    # contact beside the other side's gate column. Both jumps have one
+    # shape, and both keep clear of the rows and of sae.
+    y_oa = y_sae - 0.6
+    y_ob = y_oa - 0.4
+    x_branch = c1 + 0.16
+    for y_line, x_from, x_to in ((y_oa, mirror(X_OUTER), x_branch), (y_ob, X_OUTER, mirror(x_branch))):
+        box("li", x_from - 0.085, y_line - 0.085, x_from + 0.085, y + 0.2)
+        mcon(x_from, y_line)
+        mcon(x_to, y_line)
+        box("met1", min(x_from, x_to) - 0.145, y_line - 0.115, max(x_from, x_to) + 0.145, y_line + 0.115)
+        poly_contact(x_to, y_line, horizontal=False)
+    box("poly", c0, y_oa - 0.165, x_branch + 0.135, y_oa + 0.165)
+    box("poly", mirror(x_branch + 0.135), y_ob - 0.165, mirror(c0), y_ob + 0.165)
+
+    # pfet buffers
+    y_top = y_ob - 0.7
+    pbox("poly", c0, y_top + 0.13, c1, y)
+    top, _ = pair_row(y_top, w_bp, [("d", "vdd"), ("g", "oa", l_bp), ("d", "sa")])
+    y_mid = y_top - w_bp / 2
+    box("met1", X_OUTER - 0.145, y_mid - 0.115, mirror(X_OUTER) + 0.145, y_mid + 0.115)
+    for x in (X_OUTER, mirror(X_OUTER)):
+        mcon(x, y_mid, pad=False)
+    via(X_VDD, y_mid)
+    x_sa, = top.centres("sa")
+    x_tap = x_sa + 0.14 + 0.27
+    pbox("tap", x_tap, y_mid - 0.205, x_tap + 0.31, y_mid + 0.205)
+    for x in (x_tap + 0.155, mirror(x_tap + 0.155)):
+        licon(x, y_mid)
+    box("li", x_tap - 0.01, y_mid - 0.085, mirror(x_tap - 0.01), y_mid + 0.085)
+    mcon(X_VDD, y_mid, pad=False)
+    pbox("psdm", 0.0, y_top - w_bp - 0.21, x_tap - 0.125, y + 0.3)
+    box("psdm", x_tap - 0.125, y_mid + 0.33, mirror(x_tap - 0.125), y + 0.3)
+    box("nsdm", x_tap - 0.125, y_mid - 0.33, mirror(x_tap - 0.125), y_mid + 0.33)
+    y_well = y_top - w_bp - 0.21
+    y_tap_p = y_mid - 0.33
+
+    # The sae line crosses between the buffer rows, away from the latch.
+    y_line = y_top - w_bp - 0.26
+    poly_contact(X_VDD, y_line)
+    mcon(X_VDD, y_line, pad=False)
+    control_line("sae", y_line)
+
+    # nfet buffers
+    y_top = y_top - w_bp - 0.52
+    pbox("poly", c0, y_top, c0 + l_bp, y_top + 0.52)
+    bottom, _ = pair_row(y_top, w_bn, [("d", "vss"), ("g", "oa", l_bn), ("d", "sa")])
+    pbox("li", x_sa - 0.085, y_top - 0.2, x_sa + 0.085, y_top + 0.52 + 0.2)
+    y_mid = y_top - w_bn / 2
+    pbox("tap", x_tap, y_mid - 0.205, x_tap + 0.31, y_mid + 0.205)
+    for x in (x_tap + 0.155, mirror(x_tap + 0.155)):
+        licon(x, y_mid)
+    box("li", x_tap - 0.01, y_mid - 0.085, mirror(x_tap - 0.01), y_mid + 0.085)
+    box("met1", 0.0, y_mid - 0.115, WIDTH, y_mid + 0.115)
+    for x in (X_OUTER, X_VDD, mirror(X_OUTER)):
+        mcon(x, y_mid, pad=False)
+    for x in (0.0, WIDTH):
+        via(x, y_mid)
+    pbox("nsdm", 0.0, y_well, x_tap - 0.125, y_top - w_bn - 0.3)
+    box("psdm", x_tap - 0.125, y_mid - 0.33, mirror(x_tap - 0.125), y_tap_p)
+    box("nsdm", x_tap - 0.125, y_top - w_bn - 0.3, mirror(x_tap - 0.125), y_mid - 0.33)
+    return bottom, y_well, y_sae
+
+
+def logic(buffer_row, y_well):
+    """Isolation control, SR latch and output stage in standard-cell rows.
+
+    The nfet and pfet rows of each group share their gate columns across
+    the well edge. Returns the slice bottom and the ends of the centre sae
+    column and of the iso line.
+    """
+    w = {key: SENSE_AMP[key][0] for key in ("in", "ip", "ie", "sn", "sp", "on", "op")}
+    l_n, l_p, l_e = SENSE_AMP["in"][1], SENSE_AMP["ip"][1], SENSE_AMP["ie"][1]
+    l_s, l_o = SENSE_AMP["sn"][1], SENSE_AMP["on"][1]
+    assert l_n == l_p == l_e and l_s == SENSE_AMP["sp"][1] and l_o == SENSE_AMP["op"][1], \
+        "nfet and pfet rows share their gate columns"
+    y = buffer_row.across[0]
+    x_sa, = buffer_row.centres("sa")
+    x0 = X_VDD - l_n / 2 - 0.36 - l_n - END - l_n - END
+    x_right = x0 + 5 * END + 4 * l_s + 0.27
+
+    # isolation control nfets: OAI21 chain, then the inverter to iso
+    y_top = y - 0.82
+    control_n = row(x0, y_top, w["in"], [("d", "iso_s"), ("g", "sa", l_n), ("d", "iso_n"),
+                                         ("g", "sb", l_n), ("d", "iso_s", 0.36), ("g", "sae", l_n),
+                                         ("d", "vss", 0.36)])
+    inverter_n = row(x_right, y_top, w["in"], [("d", "vss"), ("g", "iso_n", l_n), ("d", "iso")])
+    sa0, sa1 = gate(control_n, "sa")
+    sb0, sb1 = gate(control_n, "sb")
+    x_sa_gate, x_sb_gate = (sa0 + sa1) / 2, (sb0 + sb1) / 2
+    assert abs(sum(gate(control_n, "sae")) / 2 - X_VDD) < 1e-6, "sae gate off the centre column"
+    y_mid = y_top - w["in"] / 2
+
+    # sa and sb from the buffers to contacts above the row, sb's jogged
+    # right of its column to clear sa's, one npc over both
+    y_contact = y_top + 0.3
+    x_sa_contact = sa0 - 0.165
+    box("poly", sa0, y_top, sa1, y_contact)
+    box("poly", x_sa_contact - 0.135, y_contact - 0.165, sa1, y_contact + 0.165)
+    box("poly", sb0, y_top, sb1, y_contact)
+    for x in (x_sa_contact, x_sb_gate):
+        poly_contact(x, y_contact, horizontal=False)
+    box("li", x_sa - 0.085, y_contact - 0.085, x_sa + 0.085, y + 0.2)
+    box("li", x_sa_contact - 0.085, y_contact - 0.165, x_sa + 0.085, y_contact + 0.165)
+    box("li", mirror(x_sa) - 0.085, y_contact - 0.085, mirror(x_sa) + 0.085, y + 0.2)
+    box("li", x_sb_gate - 0.085, y_contact - 0.085, mirror(x_sa) + 0.085, y_contact + 0.085)
+
+    # iso_s on met1, vss across to the inverter and out to the rail
+    x_s = control_n.centres("iso_s")
+    box("met1", x_s[0] - 0.145, y_mid - 0.115, x_s[-1] + 0.145, y_mid + 0.115)
+    for x in x_s:
+        mcon(x, y_mid, pad=False)
+    x_vss, = control_n.centres("vss")
+    x_vss_inverter, = inverter_n.centres("vss")
+    box("li", x_vss - 0.085, y_mid - 0.085, x_vss_inverter + 0.085, y_mid + 0.085)
+    mcon(x_vss_inverter, y_mid)
+    box("met1", x_vss_inverter, y_mid - 0.115, WIDTH, y_mid + 0.115)
+    via(WIDTH, y_mid)
+
+    # isolation control pfets
+    y_bottom_n = y_top - w["in"]
+    y_link = y_bottom_n - 0.3
+    y_top = y_bottom_n - 0.65
+    control_p = row(x0, y_top, w["ip"], [("d", "vdd"), ("g", "sa", l_p), ("d", "iso_m"),
+                                         ("g", "sb", l_p), ("d", "iso_n")])
+    inverter_p = row(x_right, y_top, w["ip"], [("d", "vdd"), ("g", "iso_n", l_p), ("d", "iso")])
+    i0, i1 = gate(inverter_n, "iso_n")
+    for x0_gate, x1_gate in ((sa0, sa1), (sb0, sb1), (i0, i1)):
+        box("poly", x0_gate, y_top, x1_gate, y_bottom_n)
+
+    # iso_n: nfet and pfet drains meet in the gap, at a contact jogged off
+    # the inverter's gate column
+    x_n, = control_n.centres("iso_n")
+    x_p, = control_p.centres("iso_n")
+    x_pin = i0 - 0.365
+    box("li", x_n - 0.085, y_link - 0.085, x_n + 0.085, y_bottom_n + 0.2)
+    box("li", x_p - 0.085, y_top - 0.2, x_p + 0.085, y_link + 0.085)
+    box("li", x_n - 0.085, y_link - 0.085, x_pin + 0.085, y_link + 0.085)
+    box("poly", x_pin - 0.135, y_link - 0.075, i1, y_link + 0.075)
+    poly_contact(x_pin, y_link, horizontal=False)
+    x_iso, = inverter_n.centres("iso")
+    box("li", x_iso - 0.085, y_top - 0.2, x_iso + 0.085, y_bottom_n + 0.2)
+
+    # pfet sources to the vdd rail, iso up to met3
+    y_mid = y_top - w["ip"] / 2
+    x_vdd, = control_p.centres("vdd")
+    x_vdd_inverter, = inverter_p.centres("vdd")
+    box("met1", x_vdd - 0.145, y_mid + 0.085, x_vdd_inverter + 0.145, y_mid + 0.315)
+    for x in (x_vdd, x_vdd_inverter):
+        mcon(x, y_mid + 0.2, pad=False)
+    via(X_VDD, y_mid + 0.2)
+    y_iso = y_mid - 0.2
+    mcon(x_iso, y_iso, pad=False)
+    via(x_iso, y_iso)
+    via2(x_iso, y_iso)
+    box("met3", X_VDD - 0.15, y_iso - 0.165, x_iso + 0.165, y_iso + 0.165)
+
+    # sae pfet under the row, on the centre column, with a well tap beside it
+    y_bottom_p = y_top - w["ip"]
+    y_top = y_bottom_p - 0.27
+    sae_p = row(X_VDD - l_e / 2 - END, y_top, w["ie"], [("d", "iso_n"), ("g", "sae", l_e), ("d", "vdd")])
+    y_sae_end = y_top - w["ie"] - 0.13
+    x_sae_n, = sae_p.centres("iso_n")
+    box("li", x_p - 0.085, y_top - 0.1, x_sae_n + 0.085, y_bottom_p + 0.2)
+    x_sae_vdd, = sae_p.centres("vdd")
+    y_sae_mid = y_top - w["ie"] / 2
+    mcon(x_sae_vdd, y_sae_mid, horizontal=False)
+    box("met1", x_sae_vdd - 0.07, y_sae_mid, x_sae_vdd + 0.07, y_mid + 0.2)
+    x_tap = sa0 - 0.075
+    box("tap", 0.25, y_top - 0.41, x_tap, y_top)
+    licon((0.25 + x_tap) / 2, y_top - 0.205)
+    box("li", (0.25 + x_tap) / 2 - 0.165, y_top - 0.29, x_vdd + 0.085, y_top - 0.12)
+    box("li", x_vdd - 0.085, y_top - 0.29, x_vdd + 0.085, y_bottom_p + 0.2)
+    y_tap_band = (y_top - 0.535, y_top + 0.125)
+    y = y_top - w["ie"]
+
+    # SR latch and output stage pfets
+    y_top = y - 0.85
+    latch_p = row(x0, y_top, w["sp"], [("d", "qb"), ("g", "sa", l_s), ("d", "sqb"), ("g", "q", l_s),
+                                       ("d", "vdd"), ("g", "qb", l_s), ("d", "sq"), ("g", "sb", l_s),
+                                       ("d", "q")])
+    output_p = row(x_right, y_top - w["sp"] + w["op"], w["op"], [("d", "vdd"), ("g", "qb", l_o), ("d", "dout")])
+    box("poly", sa0, y_top, sa1, y_bottom_n)
+
+    # sb reaches the latch by contacts under the control's sb column, the
+    # latch's one jogged clear of the sae column's end
+    y_sb = y_top + 0.51
+    box("poly", sb0, y_sb, sb1, y_bottom_p)
+    l0, l1 = gate(latch_p, "sb")
+    x_sb_latch = l1 + 0.045
+    box("poly", l0, y_top, l1, y_sb + 0.075)
+    box("poly", l0, y_sb - 0.075, x_sb_latch + 0.135, y_sb + 0.075)
+    for x in (x_sb_gate, x_sb_latch):
+        poly_contact(x, y_sb, horizontal=False)
+    box("li", x_sb_gate, y_sb - 0.085, x_sb_latch, y_sb + 0.085)
+
+    # SR latch and output stage nfets
+    y_bottom_sp = y_top - w["sp"]
+    y_top = y_bottom_sp - 1.1
+    latch_n = row(x0, y_top, w["sn"], [("d", "vss"), ("g", "sa", l_s), ("d", "qb"), ("g", "q", l_s),
+                                       ("d", "vss"), ("g", "qb", l_s), ("d", "q"), ("g", "sb", l_s),
+                                       ("d", "vss")])
+    output_n = row(x_right, y_top, w["on"], [("d", "vss"), ("g", "qb", l_o), ("d", "dout")])
+    for item, a, b in latch_p.spans + output_p.spans:
+        if item[0] == "g":
+            box("poly", a, y_top, b, y_bottom_sp)
+
+    # q on li, qb on met1, across the gap
+    y_qb = y_bottom_sp - 0.32
+    y_q = y_top + 0.3
+    qb_p, = latch_p.centres("qb")
+    qb_n, = latch_n.centres("qb")
+    q_p, = latch_p.centres("q")
+    q_n, = latch_n.centres("q")
+    g_q = sum(gate(latch_n, "q")) / 2
+    g_qb = sum(gate(latch_n, "qb")) / 2
+    box("li", q_p - 0.085, y_q - 0.085, q_p + 0.085, y_bottom_sp + 0.2)
+    box("li", q_n - 0.085, y_top - 0.2, q_n + 0.085, y_q + 0.085)
+    box("li", g_q - 0.085, y_q - 0.085, q_p + 0.085, y_q + 0.085)
+    poly_contact(g_q, y_q, horizontal=False)
+    box("npc", g_q - 0.185, y_q - 0.185, g_qb + 0.185, y_qb + 0.185)
+    o0, o1 = gate(output_n, "qb")
+    x_out_gate = o0 - 0.135
+    box("poly", x_out_gate - 0.135, y_qb - 0.075, o1, y_qb + 0.075)
+    y_sp_strap = y_bottom_sp + 0.2
+    y_sn_mid = y_top - w["sn"] / 2
+    mcon(qb_p, y_sp_strap, horizontal=False)
+    mcon(qb_n, y_sn_mid, horizontal=False)
+    box("met1", qb_p - 0.07, y_qb, qb_p + 0.07, y_sp_strap)
+    box("met1", qb_n - 0.07, y_sn_mid, qb_n + 0.07, y_qb)
+    box("met1", qb_p - 0.07, y_qb - 0.115, x_out_gate + 0.145, y_qb + 0.115)
+    for x in (g_qb, x_out_gate):
+        poly_contact(x, y_qb, horizontal=False)
+        mcon(x, y_qb)
+
+    # dout drains joined and labelled
+    x_dout, = output_n.centres("dout")
+    box("li", x_dout - 0.085, y_top - 0.2, x_dout + 0.085, y_bottom_sp + 0.2)
+    label("li", "dout", x_dout, (y_top + y_bottom_sp) / 2)
+
+    # supplies: pfet sources to the vdd rail, nfet sources down to the tap row
+    y_mid = y_bottom_sp + w["sp"] / 2
+    x_vdd, = latch_p.centres("vdd")
+    x_vdd_out, = output_p.centres("vdd")
+    box("met1", x_vdd - 0.145, y_mid - 0.115, x_vdd_out + 0.145, y_mid + 0.115)
+    for x in (x_vdd, x_vdd_out):
+        mcon(x, y_mid, pad=False)
+    via(X_VDD, y_mid)
+    y_bottom = y_top - max(w["sn"], w["on"])
+    y_tap = y_bottom - 0.27
+    for x in latch_n.centres("vss") + output_n.centres("vss"):
+        box("li", x - 0.085, y_tap - 0.2, x + 0.085, y_top - 0.2)
+    y_end = tap_row(y_tap)
+
+    # wells and implants
+    box("nwell", 0.0, y_bottom_sp - 0.18, WIDTH, y_bottom_n - 0.34)
+    box("nsdm", 0.0, y_bottom_n - 0.3, WIDTH, buffer_row.across[0] - 0.3)
+    box("psdm", 0.0, y_tap_band[1], WIDTH, y_bottom_n - 0.3)
+    box("psdm", x_tap + 0.125, y_tap_band[0], WIDTH, y_tap_band[1])
+    box("nsdm", 0.0, y_tap_band[0], x_tap + 0.125, y_tap_band[1])
+    box("psdm", 0.0, y_bottom_sp - 0.2, WIDTH, y_tap_band[0])
+    box("nsdm", 0.0, y_tap + 0.125, WIDTH, y_bottom_sp - 0.2)
+    return y_end, y_sae_end, y_iso
 
 
 def tap_row(y_top):
@@ -765,237 +1193,33 @@ def tap_row(y_top):
     return y_top - 0.41
 
 
-def sense_pairs(y_top):
-    """Cross-coupled nfets, input pair and tail, with dummies, going down."""
-    l_ia, n_ia = SENSE_AMP["ia"][1:]
-    l_na, n_na = SENSE_AMP["na"][1:]
-    l_tl, n_tl = SENSE_AMP["tl"][1:]
-    y = tap_row(y_top) - 0.27
-    y_implant = y + 0.145
-    y_tails = []
-    y_tops = []
-
-    # One finger an island, every island drawn alike and fenced by vss
-    # shields, so that each A finger extracts as the mirror image of a B
-    # finger. Shared diffusions gave oa twice the drain junction of ob.
-    def section(y, length, slots, island):
-        for label in slots:
-            shield(y - SHIELD / 2)
-            y -= SHIELD
-            if label is None:
-                y = dummy_island(y, length, "vss")
-            else:
-                y = island(y, label)
-        shield(y - SHIELD / 2)
-        return dummy_island(y - SHIELD, length, "vss")
-
-    def cross_island(y, label):
-        source, gate, drain = {"A": ("xa", "ob", "oa"), "B": ("xb", "oa", "ob")}[label]
-        chain = wide_chain(y, [("d", source, ROW), ("g", gate, l_na), ("d", drain, ROW)])
-        for net in (source, drain):
-            y_net, = chain.centres(net)
-            strap(y_net, TRACK[net])
-            drop(TRACK[net], y_net, net)
-        y_gate, = chain.centres(gate, "g")
-        x = X_POLY[0] if gate == "ob" else X_POLY[1]
-        gate_out(y_gate, x)
-        box("li", min(x, TRACK[gate]) - 0.085, y_gate - 0.085, max(x, TRACK[gate]) + 0.085, y_gate + 0.085)
-        drop(TRACK[gate], y_gate, gate)
-        return chain.end
-
-    def input_island(y, label):
-        drain, gate = {"A": ("xa", "inp"), "B": ("xb", "inn")}[label]
-        chain = wide_chain(y, [("d", drain), ("g", gate, l_ia), ("d", "tail")])
-        y_tops.append(y)
-        y_net, = chain.centres(drain)
-        strap(y_net, TRACK[drain])
-        drop(TRACK[drain], y_net, drain)
-        y_net, = chain.centres("tail")
-        mcon(X_VDD, y_net, horizontal=False)
-        y_tails.append(y_net)
-        y_gate, = chain.centres(gate, "g")
-        gate_out(y_gate, TRACK[gate])
-        drop(TRACK[gate], y_gate, gate)
-        return chain.end
-
-    # cross-coupled nfets, then the input pair
-    y = dummy_island(y, l_na, "vss")
-    y = section(y, l_na, centroid_slots(n_na), cross_island)
-    y = section(y, l_ia, centroid_slots(n_ia, balanced=True), input_island) - 0.6
-
-    # tail
-    items = [("d", "vss")]
-    for finger in range(n_tl):
-        items += [("g", "sae", l_tl), ("d", "tail" if finger % 2 == 0 else "vss")]
-    chain = wide_chain(y, items)
-    for y_net in chain.centres("vss"):
-        for x in (0.0, WIDTH):
-            strap(y_net, x)
-            drop(x, y_net)
-    y_tails += chain.centres("tail")
-    for y_net in chain.centres("tail"):
-        mcon(X_VDD, y_net, horizontal=False)
-    # The tail line reaches over the first input gate too, so that every
-    # input gate has it above, not only the lower five.
-    box("met1", X_VDD - 0.07, min(y_tails), X_VDD + 0.07, max(y_tops))
-    y_gates = chain.centres("sae", "g")
-    y_contact = y + 0.3
-    for side, x in ((-1, 0.85), (1, WIDTH - 0.85)):
-        edge = X_STRIP[0] if side < 0 else X_STRIP[1]
-        for y_gate in y_gates:
-            box("poly", x + 0.05 * side, y_gate - 0.075, edge, y_gate + 0.075)
-        box("poly", x - 0.075, y_gates[-1] - 0.075, x + 0.075, y_contact)
-        poly_contact(x, y_contact, horizontal=False)
-        mcon(x, y_contact, pad=False)
-    for x_contact, x_track in zip((0.85, WIDTH - 0.85), X_SAE):
-        box("met1", min(x_contact, x_track) - 0.16, y_contact - 0.145,
-            max(x_contact, x_track) + 0.16, y_contact + 0.145)
-        via(x_track, y_contact)
-        note("sae", x_track, y_contact)
-    note("sae_logic", X_SAE[0], y_contact)
-    y = tap_row(chain.end - 0.27)
-    box("nsdm", 0.0, chain.end - 0.145, WIDTH, y_implant)
-    return y
-
-
 # ------------------------------------------------------------------------------
-# Sense amplifier logic
+# Sense amplifier
 # ------------------------------------------------------------------------------
-# Buffers, SR latch, isolation control and output stage, one narrow strip per
-# group. Contacted diffusions are 0.7 long, so every strap and every gate
-# contact can run sideways to its track without meeting its neighbours.
-LOGIC = 0.70
-X_JOG = 3.25                          # li line of iso_n, drains to gates
-X_ISO_S = 2.45                        # met1 jog between the iso_s diffusions
-X_SAE_GATE = 1.5                      # sae gate contacts, clear of the strip
-LOGIC_TRACK = {
-    "q": X_BL, "ob": X_BL + 0.4, "sa": X_BL + 0.8, "sae": X_BL + 1.195,
-    "qb": X_BLB, "oa": X_BLB - 0.4, "sb": X_BLB - 0.8, "iso": X_BLB - 1.195,
-    "vdd": X_VDD, "vss": 0.0,
-}
+def sense_amp(y_top, x_din, y_din):
+    """Isolation, input quad, latch, buffers and logic, going down."""
+    y_low, y_strap, y_iso, x_input = isolation(y_top, x_din, y_din)
+    dummy, first, second, y_tap = input_quad(y_low, y_strap, x_input)
+    pfet_first, pfet_second, tail, r0, r1 = latch(second)
+    buffer_row, y_well, y_sae = buffers(pfet_second, r0, r1)
+    y_end, y_sae_end, y_iso_end = logic(buffer_row, y_well)
 
+    # sae down the centre on poly to the isolation control, iso up on met3
+    box("poly", X_VDD - 0.075, y_sae_end, X_VDD + 0.075, y_sae)
+    box("met3", X_VDD - 0.15, y_iso_end - 0.165, X_VDD + 0.15, y_iso)
 
-def logic_chain(y_top, width, items):
-    """Vertical strip centred on the slice, routed to the logic tracks."""
-    full = []
-    for item in items:
-        full.append(("d", item[1], LOGIC) if item[0] == "d" else ("g", item[1], 0.15))
-    chain = Chain(y_top, X_VDD - width / 2, width, full)
-    for (kind, net, _), (item, a, b) in zip(full, chain.spans):
-        y = (a + b) / 2
-        x = LOGIC_TRACK.get(net)
-        if kind == "d" and x is not None:
-            box("li", min(x, X_VDD) - 0.085, y - 0.085, max(x, X_VDD) + 0.085, y + 0.085)
-            drop(x, y, net if net not in ("vdd", "vss") else None)
-        elif kind == "g":
-            x = {"iso_n": X_JOG, "sae": X_SAE_GATE}.get(net, x)
-            edge = X_VDD + (width / 2 if x > X_VDD else -width / 2)
-            box("poly", min(edge, x), y - 0.075, max(edge, x), y + 0.075)
-            poly_contact(x, y, horizontal=False)
-            if net == "sae":
-                box("li", x, y - 0.085, LOGIC_TRACK[net] + 0.085, y + 0.085)
-                drop(LOGIC_TRACK[net], y, "sae_logic")
-            elif net != "iso_n":
-                drop(x, y, net)
-    return chain
+    # implants of the input and nfet quads, cut for the substrate taps
+    y_implant = y_low - 0.3
+    y_tail = tail.across[0]
+    box("nsdm", 0.0, y_tap + 0.33, WIDTH, y_implant)
+    box("nsdm", 0.645, y_tap - 0.33, mirror(0.645), y_tap + 0.33)
+    box("nsdm", 0.0, y_tail - 0.2, WIDTH, y_tap - 0.33)
 
-
-def iso_jogs(chains):
-    """iso_n on one li line at the right, iso_s pairs on met1."""
-    rows = []
-    for chain in chains:
-        for y in chain.centres("iso_n"):
-            box("li", X_VDD, y - 0.085, X_JOG + 0.085, y + 0.085)
-            rows.append(y)
-        rows += chain.centres("iso_n", "g")
-        sources = chain.centres("iso_s")
-        for y in sources:
-            box("li", X_VDD, y - 0.085, X_ISO_S + 0.085, y + 0.085)
-            mcon(X_ISO_S, y, horizontal=False)
-        if sources:
-            box("met1", X_ISO_S - 0.085, min(sources) - 0.145, X_ISO_S + 0.085, max(sources) + 0.145)
-    box("li", X_JOG - 0.085, min(rows), X_JOG + 0.085, max(rows))
-
-
-def sense_logic(y_top):
-    """Buffer nfets, the pfets in a well, then the other nfets over a tap row."""
-    w = {key: SENSE_AMP[key][0] for key in ("bn", "bp", "sn", "sp", "in", "ip", "ie", "on", "op")}
-    y = y_top - 0.27
-    y_implant = y + 0.145
-
-    # The two buffers sit next to the latch, on either side of the well
-    # edge, so that oa and ob stop there and the rest of the logic sees only
-    # sa and sb. Run on past the logic, oa and ob carried 3 fF more each and
-    # a longer memory of the last decision at ss_cold.
-    buffer_n = logic_chain(y, w["bn"], [("d", "sa"), ("g", "oa"), ("d", "vss"), ("g", "ob"), ("d", "sb")])
-    y_well = buffer_n.end - 0.34
-    box("nsdm", 0.0, y_well + 0.2, WIDTH, y_implant)
-
-    # well tap row
-    y_tap = y_well - 0.18
-    box("tap", EDGE, y_tap - 0.41, WIDTH - EDGE, y_tap)
-    for x in cut_centres(EDGE, WIDTH - EDGE, margin=0.2):
-        licon(x, y_tap - 0.205)
-    box("li", EDGE + 0.05, y_tap - 0.29, WIDTH - EDGE - 0.05, y_tap - 0.12)
-    drop(X_VDD, y_tap - 0.205)
-    box("nsdm", 0.0, y_well + 0.2, WIDTH, y_tap - 0.54)
-
-    pfets = [
-        (w["bp"], [("d", "sa"), ("g", "oa"), ("d", "vdd"), ("g", "ob"), ("d", "sb")]),
-        (w["sp"], [("d", "q"), ("g", "sb"), ("d", "sq"), ("g", "qb"), ("d", "vdd"),
-                   ("g", "q"), ("d", "sqb"), ("g", "sa"), ("d", "qb")]),
-        (w["ie"], [("d", "iso_n"), ("g", "sae"), ("d", "vdd")]),
-        (w["ip"], [("d", "iso_n"), ("g", "sb"), ("d", "iso_m"), ("g", "sa"), ("d", "vdd"),
-                   ("g", "iso_n"), ("d", "iso")]),
-        (w["op"], [("d", "vdd"), ("g", "qb"), ("d", "dout")]),
-    ]
-    nfets = [
-        (w["on"], [("d", "dout"), ("g", "qb"), ("d", "vss")]),
-        (w["in"], [("d", "iso_s"), ("g", "sa"), ("d", "iso_n"), ("g", "sb"), ("d", "iso_s"),
-                   ("g", "sae"), ("d", "vss"), ("g", "iso_n"), ("d", "iso")]),
-        (w["sn"], [("d", "vss"), ("g", "sb"), ("d", "q"), ("g", "qb"), ("d", "vss"),
-                   ("g", "q"), ("d", "qb"), ("g", "sa"), ("d", "vss")]),
-    ]
-    chains = [buffer_n]
-    y = y_tap - 0.41 - 0.27
-    for width, items in pfets:
-        chains.append(logic_chain(y, width, items))
-        y = chains[-1].end - 0.27
-
-    # sae goes on down the right inner track past both buffers, so that the
-    # oa and ob gate polys each cross one sae track. sae rises as the latch
-    # starts, and 0.1 fF more on ob than on oa moved the threshold by 4 mV.
-    note("sae", X_SAE[1], chains[1].end - 0.3)
-    y_well_bottom = chains[-1].end - 0.28
-    box("nwell", 0.0, y_well_bottom, WIDTH, y_well)
-    box("psdm", 0.0, y_tap - 0.54, WIDTH, y_well_bottom + 0.1)
-    output_p = chains[-1]
-    y = y_well_bottom - 0.34
-    for width, items in nfets:
-        chains.append(logic_chain(y, width, items))
-        y = chains[-1].end - 0.27
-    output_n = chains[len(pfets) + 1]
-    iso_jogs(chains)
-    y_bottom = tap_row(chains[-1].end - 0.27)
-    box("nsdm", 0.0, chains[-1].end - 0.145, WIDTH, y_well_bottom - 0.2)
-
-    # output, drains joined on li at the left
-    y_n, = output_n.centres("dout")
-    y_p, = output_p.centres("dout")
-    box("li", 0.3, y_n - 0.085, X_VDD, y_n + 0.085)
-    box("li", 0.3, y_p - 0.085, X_VDD, y_p + 0.085)
-    box("li", 0.3, y_n - 0.085, 0.47, y_p + 0.085)
-    label("li", "dout", 0.385, (y_n + y_p) / 2)
-    return y_bottom - 0.125, chains
-
-
-
-def mirrored():
-    """Track pairs drawn over the same length, as REACH keys."""
-    pairs = [(left, right, TRACK) for left, right in (("inp", "inn"), ("ob", "oa"), ("xa", "xb"))]
-    pairs += [(left, right, LOGIC_TRACK) for left, right in (("sa", "sb"), ("q", "qb"))]
-    keys = [((left, round(x[left], 3)), (right, round(x[right], 3))) for left, right, x in pairs]
-    return keys + [(("sae", round(X_SAE[0], 3)), ("sae", round(X_SAE[1], 3)))]
+    # well of the pfet quad and the pfet buffers
+    y_buffer_p = y_well + 0.21
+    box("nwell", 0.0, y_buffer_p - 0.18, WIDTH, y_tail - 0.34)
+    box("psdm", 0.0, pfet_second.across[0] - 0.3, WIDTH, y_tail - 0.2)
+    return y_end
 
 
 # ------------------------------------------------------------------------------
@@ -1006,25 +1230,12 @@ def column():
     y_top = precharge(array_top)
     y_driver, x_din, y_din, y_din_b = write_driver(0.0)
     box("nsdm", 0.0, y_driver - 0.8 - 0.42 - 0.125, WIDTH, 0.0)
-    y_core, y_iso, y_sae = sense_core(y_driver - 0.8, x_din, y_din)
-    y_pairs = sense_pairs(y_core - 0.195)
-    y_bottom, chains = sense_logic(y_pairs)
+    y_bottom = sense_amp(y_driver - 0.8, x_din, y_din)
 
-    # tracks, mirrored pairs over the same length
+    # supply rails and the met2 tracks of bl, blb and din_b
     rails(y_bottom, y_top)
-    for left, right in mirrored():
-        ys = REACH[left] + REACH[right]
-        for key in (left, right):
-            REACH[key] = [min(ys), max(ys)]
     for (net, x), ys in REACH.items():
         box("met2", x - 0.07, min(ys), x + 0.07, max(ys))
-
-    # iso down the middle on met3 to its logic track
-    x_logic = LOGIC_TRACK["iso"] + 0.02
-    y_logic = max(REACH[("iso", round(LOGIC_TRACK["iso"], 3))])
-    box("met3", X_VDD - 0.15, y_logic - 0.165, X_VDD + 0.15, y_iso)
-    box("met3", X_VDD - 0.15, y_logic - 0.165, x_logic + 0.165, y_logic + 0.165)
-    via2(x_logic, y_logic)
 
     # supply labels on the middle tap strip
     middle = STRIP + 8 * CELL + STRIP / 2

@@ -14,7 +14,8 @@ import klayout.db as db
 # Copied by hand from the sense amplifier schematic. A change of its sizes is
 # made here alone, and the rows, gates and links follow it. The input pair,
 # cross-coupled nfets and cross-coupled pfets are 2 x 2 quads, two fingers a
-# side, named NAME0 and NAME1 in the schematic.
+# side, named NAME0 and NAME1 in the schematic. Devices that share a gate
+# column across a well edge need the same length.
 #              W     L     fingers
 SENSE_AMP = {
     "is":    (2.0,  0.50, 1),    # XMisa XMisb, isolation pfets
@@ -116,10 +117,13 @@ def poly_contact(x, y, horizontal=True):
     box("li", x - 0.085 - lx, y - 0.085 - ly, x + 0.085 + lx, y + 0.085 + ly)
 
 
-def cut_centres(start, stop, pitch=0.34, margin=0.06):
-    """Centres of as many licons as fit in [start, stop] with the given margin."""
+def cut_centres(start, stop, pitch=0.34, margin=0.06, inset=None):
+    """Centres of as many licons as fit in [start, stop] with the given margin,
+    or with their li strap (0.08 past the end licons) at least inset inside."""
     span = stop - start - 2 * margin
     count = max(1, int((span - CUT) / pitch + 1e-6) + 1)
+    if inset is not None:
+        count = max(1, int((stop - start - 2 * inset - CUT - 0.16) / pitch + 1e-6) + 1)
     middle = (start + stop) / 2
     return [middle + (i - (count - 1) / 2) * pitch for i in range(count)]
 
@@ -139,7 +143,7 @@ class Chain:
     width wide across, starting at across0.
     """
 
-    def __init__(self, start, across0, width, items, vertical=True, margin=0.06):
+    def __init__(self, start, across0, width, items, vertical=True, margin=0.06, inset=None):
         self.vertical = vertical
         self.across = (across0, across0 + width)
         self.spans = []
@@ -161,10 +165,11 @@ class Chain:
                 self.rect("poly", a, b, self.across[0] - 0.13, self.across[1] + 0.13)
             elif item[0] == "d":
                 middle = (a + b) / 2
-                cuts = cut_centres(*self.across, margin=margin)
+                cuts = cut_centres(*self.across, margin=margin, inset=inset)
                 for c in cuts:
                     self.point(licon, middle, c)
                 self.rect("li", middle - 0.085, middle + 0.085, cuts[0] - 0.165, cuts[-1] + 0.165)
+                self.strap = (cuts[0] - 0.165, cuts[-1] + 0.165)
         self.end = position
 
     def rect(self, layer, along0, along1, across0, across1):
@@ -500,6 +505,7 @@ X_ISLAND = 0.61                       # outer diffusion edge of the pair rows
 X_OUTER = X_ISLAND + END / 2          # outer straps of the pair rows
 X_PIN = 0.4                           # poly contacts beside the outer straps
 MARGIN = 0.2                          # licon row margin on wide strips
+INSET = 0.145                         # li straps of the pair rows end this far inside
 X_ISO = (X_VDD - 0.48, X_VDD + 0.48)  # iso landings beside the vdd rail
 REACH = {}                            # (net, track x): [y of every via on it]
 
@@ -528,15 +534,16 @@ def extent(items):
     return total
 
 
-def row(x0, y_top, width, items, margin=0.06):
+def row(x0, y_top, width, items, inset=None):
     """Diffusion row under y_top, gates crossing it down the slice."""
-    return Chain(x0, y_top - width, width, items, vertical=False, margin=margin)
+    return Chain(x0, y_top - width, width, items, vertical=False, inset=inset)
 
 
-def pair_row(y_top, width, items, margin=MARGIN):
+def pair_row(y_top, width, items):
     """Left island from X_ISLAND and its mirror image, nets exchanged."""
-    left = row(X_ISLAND, y_top, width, items, margin)
-    right = row(WIDTH - X_ISLAND - extent(items), y_top, width, swapped(items), margin)
+    assert X_ISLAND + extent(items) <= X_VDD - 0.135 + 1e-9, "pair row islands meet at the centre"
+    left = row(X_ISLAND, y_top, width, items, INSET)
+    right = row(WIDTH - X_ISLAND - extent(items), y_top, width, swapped(items), INSET)
     return left, right
 
 
@@ -558,16 +565,6 @@ def drop(x, y, net=None):
         note(net, x, y)
 
 
-def strap_bottom(chain, x, y):
-    """li from a row's strap at x down to y."""
-    box("li", x - 0.085, y - 0.085, x + 0.085, chain.across[0] + 0.2)
-
-
-def strap_top(chain, x, y):
-    """li from a row's strap at x up to y."""
-    box("li", x - 0.085, chain.across[1] - 0.2, x + 0.085, y + 0.085)
-
-
 def gate(chain, net):
     """x span of a row's first gate on net."""
     for item, a, b in chain.spans:
@@ -587,17 +584,17 @@ def crossover(x_left, x_right, upper, lower, y_first, y_second):
     height and a met1 drop onto the lower strap. The second's stub turns
     inward before its mcon, clear of the first's drop.
     """
-    y_upper, y_lower = upper.across[0], lower.across[1]
-    y_into = y_lower - 0.25
+    y_upper = upper.strap[0] + 0.1
+    y_into = lower.strap[1] - 0.1
     x_turn = x_left + 0.4
 
-    box("li", x_right - 0.085, y_first - 0.085, x_right + 0.085, y_upper + 0.2)
+    box("li", x_right - 0.085, y_first - 0.085, x_right + 0.085, y_upper)
     mcon(x_right, y_first)
     box("met1", x_left - 0.07, y_first - 0.115, x_right, y_first + 0.115)
     box("met1", x_left - 0.07, y_into, x_left + 0.07, y_first)
     mcon(x_left, y_into, horizontal=False)
 
-    box("li", x_left - 0.085, y_second - 0.085, x_left + 0.085, y_upper + 0.2)
+    box("li", x_left - 0.085, y_second - 0.085, x_left + 0.085, y_upper)
     box("li", x_left - 0.085, y_second - 0.085, x_turn + 0.085, y_second + 0.085)
     mcon(x_turn, y_second)
     box("met1", x_turn, y_second - 0.115, x_right + 0.07, y_second + 0.115)
@@ -627,15 +624,42 @@ def gate_to_drain(upper, lower, y_meet):
     for x in (X_PIN, mirror(X_PIN)):
         poly_contact(x, y_pin, horizontal=False)
     pbox("li", X_PIN - 0.085, y_pin - 0.085, X_OUTER + 0.085, y_pin + 0.085)
-    pbox("li", X_OUTER - 0.085, y_lower - 0.2, X_OUTER + 0.085, y_pin + 0.085)
+    pbox("li", X_OUTER - 0.085, lower.strap[1] - 0.1, X_OUTER + 0.085, y_pin + 0.085)
 
     # upper drain, li down to the lower gate's neck
-    pbox("li", X_OUTER - 0.085, y_meet - 0.085, X_OUTER + 0.085, y_upper + 0.2)
+    pbox("li", X_OUTER - 0.085, y_meet - 0.085, X_OUTER + 0.085, upper.strap[0] + 0.1)
     pbox("li", X_OUTER - 0.085, y_meet - 0.165, x_meet, y_meet + 0.165)
     pbox("poly", low0, y_lower, low1, y_meet)
     for x in (x_meet, mirror(x_meet)):
         poly_contact(x, y_meet, horizontal=False)
     pbox("npc", X_PIN - 0.185, y_pin - 0.185, x_meet + 0.185, y_meet + 0.185)
+
+
+def pfet_links(upper, lower, y_high, y_low):
+    """On each side, the upper pfet row's outer drain down to the lower row's
+    gate, and the upper gate down to the lower row's inner drain. The two
+    links run side by side and do not cross."""
+    y_upper, y_lower = upper.across[0], lower.across[1]
+    up0, up1 = gate(upper, upper.spans[1][0][1])
+    low0, low1 = gate(lower, lower.spans[1][0][1])
+    x_meet = (low0 + low1) / 2
+    x_drain = lower.centres(lower.spans[2][0][1])[0]
+    x_jog = max(x_drain + 0.07, x_meet + 0.34)
+
+    # upper drain on li to a contact on the lower gate's neck
+    pbox("li", X_OUTER - 0.085, y_low - 0.165, X_OUTER + 0.085, upper.strap[0] + 0.1)
+    pbox("li", X_OUTER - 0.085, y_low - 0.165, x_meet, y_low + 0.165)
+    pbox("poly", low0, y_lower, low1, y_low)
+    for x in (x_meet, mirror(x_meet)):
+        poly_contact(x, y_low, horizontal=False)
+
+    # upper gate on poly to a contact above the lower drain
+    pbox("poly", up0, y_high - 0.165, up1, y_upper)
+    pbox("poly", up0, y_high - 0.165, x_jog + 0.135, y_high + 0.165)
+    for x in (x_jog, mirror(x_jog)):
+        poly_contact(x, y_high, horizontal=False)
+    pbox("li", x_jog - 0.085, lower.strap[1] - 0.3, x_jog + 0.085, y_high)
+    pbox("npc", x_meet - 0.185, y_low - 0.185, x_jog + 0.185, y_high + 0.185)
 
 
 # ------------------------------------------------------------------------------
@@ -728,12 +752,15 @@ def input_quad(y_low, y_strap, x_input):
     width, length = SENSE_AMP["ia"][:2]
     tail = WIDTH - 2 * (X_ISLAND + END + length)
     assert tail >= SHARED - 1e-9, "input fingers too long for the slice"
-    x_land = X_ISLAND + END + length - 0.28   # inn lands on the lower row's left gate
+    x_gate = X_ISLAND + END + length           # right edge of the left gates
+    x_land = max(x_gate - 0.28, x_input + 0.345)
+    x_tie = max(x_gate - 0.19, x_input + 0.34)
+    assert x_land + 0.135 <= x_gate and x_tie + 0.135 <= x_gate, "input gates too short for their contacts"
 
     def quad_row(y_top, left, right):
         a, b = left
         return row(X_ISLAND, y_top, width, [("d", a), ("g", right[0], length), ("d", "tail", tail),
-                                             ("g", right[1], length), ("d", b)], MARGIN)
+                                             ("g", right[1], length), ("d", b)], INSET)
 
     # dummy row, every terminal on vss
     y = y_low - 0.54
@@ -741,12 +768,11 @@ def input_quad(y_low, y_strap, x_input):
                                      ("g", "vss", length), ("d", "vss")])
     y_mid = y - 0.21
     y = y - 0.42
-    x_tie = X_ISLAND + END + length - 0.19
     y_tie = y - 0.275
-    pbox("poly", x_tie - 0.165, y_tie, x_tie + 0.165, y)
+    pbox("poly", x_tie - 0.135, y_tie, x_tie + 0.135, y)
     for x in (x_tie, mirror(x_tie)):
-        poly_contact(x, y_tie)
-    box("li", x_tie - 0.165, y_tie - 0.085, mirror(x_tie) + 0.165, y_tie + 0.085)
+        poly_contact(x, y_tie, horizontal=False)
+    box("li", x_tie - 0.085, y_tie - 0.085, mirror(x_tie) + 0.085, y_tie + 0.085)
     box("li", X_VDD - 0.085, y_tie, X_VDD + 0.085, y_mid)
     box("met1", 0.0, y_mid - 0.115, WIDTH, y_mid + 0.115)
     for x in (X_OUTER, X_VDD, mirror(X_OUTER)):
@@ -755,7 +781,7 @@ def input_quad(y_low, y_strap, x_input):
         via(x, y_mid)
 
     # first row, gates taken from above
-    y = y - 1.03
+    y = y - 1.07
     for x in (x_input, mirror(x_input)):
         poly_contact(x, y + 0.275)
         box("poly", x - 0.165, y, x + 0.165, y + 0.275)
@@ -781,7 +807,7 @@ def input_quad(y_low, y_strap, x_input):
         poly_contact(x_to, y_line, horizontal=False)
         box("poly", x_to - 0.135, y, x_to + 0.135, y_line)
     crossover(X_OUTER, mirror(X_OUTER), first, second, y_a, y_b)
-    box("li", X_VDD - 0.085, y - 0.2, X_VDD + 0.085, y_first + 0.2)
+    box("li", X_VDD - 0.085, second.strap[1] - 0.1, X_VDD + 0.085, first.strap[0] + 0.1)
 
     # substrate taps beside the crossover
     y_tap = (y_first + y) / 2
@@ -799,11 +825,12 @@ def input_quad(y_low, y_strap, x_input):
 # Latch
 # ------------------------------------------------------------------------------
 def latch(second):
-    """Cross-coupled nfet quad, tail, cross-coupled pfet quad with the resets.
+    """Tail, cross-coupled nfet quad, cross-coupled pfet quad with the resets.
 
-    The nfet and pfet quads face each other across the tail, so the gates of
-    their inner rows run through as one poly column each. Returns the lower
-    pfet row.
+    The nfet and pfet quads face each other across the well edge, so the
+    gates of their inner rows run through as one poly column each. Returns
+    the pfet rows, the bottom of the nfet quad, the x span of the left reset
+    gates and the height of the tail's gate bar.
     """
     w_na, l_na = SENSE_AMP["na"][:2]
     w_pa, l_pa = SENSE_AMP["pa"][:2]
@@ -812,14 +839,33 @@ def latch(second):
     assert w_ro == w_pa, "resets share the pfet rows"
     x_inner = X_ISLAND + END + l_na + END / 2
 
-    # inner drains of the input quad to the sources of the first nfet row
+    # tail, two fingers under the input pair's tail, and its gate bar
     y = second.across[0]
-    y_jog = y - 0.25
-    y_top = y - 0.47
-    pbox("li", X_OUTER - 0.085, y_jog - 0.085, X_OUTER + 0.085, y + 0.2)
-    pbox("li", X_OUTER - 0.085, y_jog - 0.085, x_inner + 0.085, y_jog + 0.085)
-    pbox("li", x_inner - 0.085, y_top - 0.2, x_inner + 0.085, y_jog)
+    y_tail = y - 0.47
+    items = [("d", "vss"), ("g", "sae", l_tl), ("d", "tail"), ("g", "sae", l_tl), ("d", "vss")]
+    tail = row(X_VDD - extent(items) / 2, y_tail, w_tl, items, INSET)
+    box("li", X_VDD - 0.085, tail.strap[1] - 0.1, X_VDD + 0.085, second.strap[0] + 0.1)
+    y_rail = y_tail - w_tl / 2
+    box("met1", 0.0, y_rail - 0.115, WIDTH, y_rail + 0.115)
+    for x in tail.centres("vss"):
+        mcon(x, y_rail, pad=False)
+    for x in (0.0, WIDTH):
+        via(x, y_rail)
+    y_tail_bottom = y_tail - w_tl
+    y_tail_bar = y_tail_bottom - 0.25
+    t0, t1 = gate(tail, "sae")
+    box("poly", t0, y_tail_bar - 0.075, mirror(t0), y_tail_bar + 0.075)
+    for item, a, b in tail.spans:
+        if item[0] == "g":
+            box("poly", a, y_tail_bar, b, y_tail_bottom)
+
+    # inner drains of the input quad to the sources of the first nfet row
+    y_jog = y_tail_bar
+    y_top = y_jog - 0.22
     upper, _ = pair_row(y_top, w_na, [("d", "ob"), ("g", "oa", l_na), ("d", "xb")])
+    pbox("li", X_OUTER - 0.085, y_jog - 0.085, X_OUTER + 0.085, second.strap[0] + 0.1)
+    pbox("li", X_OUTER - 0.085, y_jog - 0.085, x_inner + 0.085, y_jog + 0.085)
+    pbox("li", x_inner - 0.085, upper.strap[1] - 0.1, x_inner + 0.085, y_jog)
 
     # sources change sides by a crossover, and drains meet gates on each side
     y = y_top - w_na
@@ -827,44 +873,29 @@ def latch(second):
     y_b = y_a - 0.55
     y_meet = y_b - 0.42
     y_top = y_meet - 0.72
-    lower, lower_right = pair_row(y_top, w_na, [("d", "oa"), ("g", "ob", l_na), ("d", "xa")])
+    lower, _ = pair_row(y_top, w_na, [("d", "oa"), ("g", "ob", l_na), ("d", "xa")])
     crossover(x_inner, mirror(x_inner), upper, lower, y_a, y_b)
     gate_to_drain(upper, lower, y_meet)
 
-    # tail, two fingers about the input pair's tail line
-    y = y_top - w_na
-    y_tail = y - 0.3
-    items = [("d", "vss"), ("g", "sae", l_tl), ("d", "tail"), ("g", "sae", l_tl), ("d", "vss")]
-    tail = row(X_VDD - extent(items) / 2, y_tail, w_tl, items, MARGIN)
-    box("li", X_VDD - 0.085, y_tail - 0.2, X_VDD + 0.085, second.across[0] + 0.2)
-    y_rail = y_tail - w_tl / 2
-    box("met1", 0.0, y_rail - 0.115, WIDTH, y_rail + 0.115)
-    for x in tail.centres("vss"):
-        mcon(x, y_rail, pad=False)
-    for x in (0.0, WIDTH):
-        via(x, y_rail)
-
     # first pfet row, its outer drains and cross gates under the lower nfet row
-    y_tail_bottom = y_tail - w_tl
-    y_top = y_tail_bottom - 0.52
+    y = y_top - w_na
+    y_lower_n = y
+    y_top = y - 0.52
     first, _ = pair_row(y_top, w_pa, [("d", "oa"), ("g", "ob", l_pa), ("d", "vdd"),
                                        ("g", "sae", l_ro), ("d", "xa")])
     n0, n1 = gate(lower, "ob")
     pbox("poly", n0, y_top, n1, y)
-    pbox("li", X_OUTER - 0.085, y_top - 0.2, X_OUTER + 0.085, y + 0.2)
+    pbox("li", X_OUTER - 0.085, first.strap[1] - 0.1, X_OUTER + 0.085, lower.strap[0] + 0.1)
     x_reset, = first.centres("xa")
-    y_jog = y_tail_bottom - 0.26
-    pbox("li", x_inner - 0.085, y_jog - 0.085, x_inner + 0.085, y + 0.2)
+    y_jog = y - 0.26
+    pbox("li", x_inner - 0.085, y_jog - 0.085, x_inner + 0.085, lower.strap[0] + 0.1)
     pbox("li", x_inner - 0.085, y_jog - 0.085, x_reset + 0.085, y_jog + 0.085)
-    pbox("li", x_reset - 0.085, y_top - 0.2, x_reset + 0.085, y_jog)
+    pbox("li", x_reset - 0.085, first.strap[1] - 0.1, x_reset + 0.085, y_jog)
 
-    # sae joins the tail gates and the reset gates on one poly bar
+    # the reset gates on a bar, reached by the centre sae column
     r0, r1 = gate(first, "sae")
     box("poly", r0, y_jog - 0.075, mirror(r0), y_jog + 0.075)
     pbox("poly", r0, y_top, r1, y_jog)
-    for item, a, b in tail.spans:
-        if item[0] == "g":
-            box("poly", a, y_jog, b, y_tail_bottom)
 
     # pfet sources to the vdd rail
     x_vdd, = first.centres("vdd")
@@ -874,61 +905,57 @@ def latch(second):
         mcon(x, y_mid, pad=False)
     via(X_VDD, y_mid)
 
-    # second pfet row, with the latch node resets
+    # second pfet row, each latch node reset sharing the drain of a cross pfet
     y = y_top - w_pa
-    y_meet = y - 0.65
-    y_top = y_meet - 0.72
-    second, _ = pair_row(y_top, w_pa, [("d", "ob"), ("g", "oa", l_pa), ("d", "vdd"),
-                                        ("g", "sae", l_ro), ("d", "ob")])
-    gate_to_drain(first, second, y_meet)
-    pbox("poly", r0, y_top, r1, y)
+    y_high = y - 0.505
+    y_low = y_high - 0.54
+    y_top = y_low - 0.32
+    second, _ = pair_row(y_top, w_pa, [("d", "vdd"), ("g", "oa", l_pa), ("d", "ob"),
+                                        ("g", "sae", l_ro), ("d", "vdd")])
+    pfet_links(first, second, y_high, y_low)
 
-    # the two ob drains of each half joined, sources to the vdd rail
+    # pfet sources to the vdd rail
     y_mid = y_top - w_pa / 2
-    x_reset, = [x for x in second.centres("ob") if x > X_OUTER]
-    pbox("met1", X_OUTER - 0.145, y_mid + 0.085, x_reset + 0.145, y_mid + 0.315)
-    for x in (X_OUTER, x_reset):
+    box("met1", X_OUTER - 0.145, y_mid - 0.115, mirror(X_OUTER) + 0.145, y_mid + 0.115)
+    for x in second.centres("vdd"):
         for x_side in (x, mirror(x)):
-            mcon(x_side, y_mid + 0.2, pad=False)
-    box("met1", x_vdd - 0.145, y_mid - 0.315, mirror(x_vdd) + 0.145, y_mid - 0.085)
-    for x in (x_vdd, mirror(x_vdd)):
-        mcon(x, y_mid - 0.2, pad=False)
-    via(X_VDD, y_mid - 0.2)
-
-    return first, second, tail, r0, r1
+            mcon(x_side, y_mid, pad=False)
+    via(X_VDD, y_mid)
+    return first, second, y_lower_n, r0, r1, y_tail_bar
 
 
 # ------------------------------------------------------------------------------
 # Buffers and output latch
 # ------------------------------------------------------------------------------
 def buffers(pfets, r0, r1):
-    """sae port line, the latch nodes' jumps across the slice, and the
-    buffers on the pfet quad's gate columns. Returns the nfet buffer row."""
+    """The latch nodes' jumps across the slice, the buffers on the pfet
+    quad's gate columns and the sae line between them. Returns the nfet
+    buffer row and the well edge above it."""
     w_bp, l_bp = SENSE_AMP["bp"][:2]
     w_bn, l_bn = SENSE_AMP["bn"][:2]
     y = pfets.across[0]
     c0, c1 = gate(pfets, "oa")
 
-    # sae: the reset gate columns meet on a bar, and a column down the
-    # centre takes it to the isolation control
+    # reset gates of the second pfet row on the centre sae column
     y_sae = y - 0.25
     pbox("poly", r0, y_sae, r1, y)
     box("poly", r0, y_sae - 0.075, mirror(r0), y_sae + 0.075)
 
-    # Each latch node changes sides once here, from its outer drain to a
-    # contact beside the other side's gate column. Both jumps have one
-    # shape, and both keep clear of the rows and of sae.
+    # Each latch node changes sides once here, from its drain in the second
+    # pfet row to a contact beside the other side's gate column. Both jumps
+    # have one shape, and both keep clear of the rows and of sae.
     y_oa = y_sae - 0.6
     y_ob = y_oa - 0.4
-    x_branch = c1 + 0.16
-    for y_line, x_from, x_to in ((y_oa, mirror(X_OUTER), x_branch), (y_ob, X_OUTER, mirror(x_branch))):
-        box("li", x_from - 0.085, y_line - 0.085, x_from + 0.085, y + 0.2)
+    x_branch = c0 - 0.19
+    x_drain, = pfets.centres("ob")
+    for y_line, x_from, x_to in ((y_oa, mirror(x_drain), x_branch), (y_ob, x_drain, mirror(x_branch))):
+        box("li", x_from - 0.085, y_line - 0.085, x_from + 0.085, pfets.strap[0] + 0.1)
         mcon(x_from, y_line)
         mcon(x_to, y_line)
         box("met1", min(x_from, x_to) - 0.145, y_line - 0.115, max(x_from, x_to) + 0.145, y_line + 0.115)
         poly_contact(x_to, y_line, horizontal=False)
-    box("poly", c0, y_oa - 0.165, x_branch + 0.135, y_oa + 0.165)
-    box("poly", mirror(x_branch + 0.135), y_ob - 0.165, mirror(c0), y_ob + 0.165)
+    box("poly", x_branch - 0.135, y_oa - 0.165, c0, y_oa + 0.165)
+    box("poly", mirror(c0), y_ob - 0.165, mirror(x_branch - 0.135), y_ob + 0.165)
 
     # pfet buffers
     y_top = y_ob - 0.7
@@ -962,7 +989,7 @@ def buffers(pfets, r0, r1):
     y_top = y_top - w_bp - 0.52
     pbox("poly", c0, y_top, c0 + l_bp, y_top + 0.52)
     bottom, _ = pair_row(y_top, w_bn, [("d", "vss"), ("g", "oa", l_bn), ("d", "sa")])
-    pbox("li", x_sa - 0.085, y_top - 0.2, x_sa + 0.085, y_top + 0.52 + 0.2)
+    pbox("li", x_sa - 0.085, bottom.strap[1] - 0.1, x_sa + 0.085, top.strap[0] + 0.1)
     y_mid = y_top - w_bn / 2
     pbox("tap", x_tap, y_mid - 0.205, x_tap + 0.31, y_mid + 0.205)
     for x in (x_tap + 0.155, mirror(x_tap + 0.155)):
@@ -976,7 +1003,7 @@ def buffers(pfets, r0, r1):
     pbox("nsdm", 0.0, y_well, x_tap - 0.125, y_top - w_bn - 0.3)
     box("psdm", x_tap - 0.125, y_mid - 0.33, mirror(x_tap - 0.125), y_tap_p)
     box("nsdm", x_tap - 0.125, y_top - w_bn - 0.3, mirror(x_tap - 0.125), y_mid - 0.33)
-    return bottom, y_well, y_sae
+    return bottom, y_well
 
 
 def logic(buffer_row, y_well):
@@ -1199,26 +1226,26 @@ def tap_row(y_top):
 def sense_amp(y_top, x_din, y_din):
     """Isolation, input quad, latch, buffers and logic, going down."""
     y_low, y_strap, y_iso, x_input = isolation(y_top, x_din, y_din)
-    dummy, first, second, y_tap = input_quad(y_low, y_strap, x_input)
-    pfet_first, pfet_second, tail, r0, r1 = latch(second)
-    buffer_row, y_well, y_sae = buffers(pfet_second, r0, r1)
+    _, _, second, y_tap = input_quad(y_low, y_strap, x_input)
+    _, pfet_second, y_nfets, r0, r1, y_bar = latch(second)
+    buffer_row, y_well = buffers(pfet_second, r0, r1)
     y_end, y_sae_end, y_iso_end = logic(buffer_row, y_well)
 
-    # sae down the centre on poly to the isolation control, iso up on met3
-    box("poly", X_VDD - 0.075, y_sae_end, X_VDD + 0.075, y_sae)
+    # sae down the centre on poly from the tail to the isolation control,
+    # iso up on met3
+    box("poly", X_VDD - 0.075, y_sae_end, X_VDD + 0.075, y_bar)
     box("met3", X_VDD - 0.15, y_iso_end - 0.165, X_VDD + 0.15, y_iso)
 
     # implants of the input and nfet quads, cut for the substrate taps
     y_implant = y_low - 0.3
-    y_tail = tail.across[0]
     box("nsdm", 0.0, y_tap + 0.33, WIDTH, y_implant)
     box("nsdm", 0.645, y_tap - 0.33, mirror(0.645), y_tap + 0.33)
-    box("nsdm", 0.0, y_tail - 0.2, WIDTH, y_tap - 0.33)
+    box("nsdm", 0.0, y_nfets - 0.2, WIDTH, y_tap - 0.33)
 
     # well of the pfet quad and the pfet buffers
     y_buffer_p = y_well + 0.21
-    box("nwell", 0.0, y_buffer_p - 0.18, WIDTH, y_tail - 0.34)
-    box("psdm", 0.0, pfet_second.across[0] - 0.3, WIDTH, y_tail - 0.2)
+    box("nwell", 0.0, y_buffer_p - 0.18, WIDTH, y_nfets - 0.34)
+    box("psdm", 0.0, pfet_second.across[0] - 0.3, WIDTH, y_nfets - 0.2)
     return y_end
 
 

@@ -46,6 +46,7 @@ LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
     "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
     "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+    "via3": (70, 44), "met4": (71, 20),
     "nsdm": (93, 44), "psdm": (94, 20),
     "npc": (95, 20), "hvtp": (78, 44),
     "li_label": (67, 5), "met1_label": (68, 5), "met2_label": (69, 5),
@@ -730,7 +731,7 @@ def isolation(y_top, x_din, y_din):
     drop(X_BLB, (y_diff + y_low) / 2, "blb")
     box("poly", X_BL + 0.14, y_iso - 0.075, X_BLB - 0.14, y_iso + 0.075)
 
-    # iso rides on met3 over the vdd rail, away from the latch
+    # iso rides on met3 and met4 over the vdd rail, away from the latch
     for x in X_ISO:
         poly_contact(x, y_iso)
         mcon(x, y_iso)
@@ -1232,9 +1233,13 @@ def sense_amp(y_top, x_din, y_din):
     y_end, y_sae_end, y_iso_end = logic(buffer_row, y_well)
 
     # sae down the centre on poly from the tail to the isolation control,
-    # iso up on met3
+    # iso up on met4 over the vdd rail
     box("poly", X_VDD - 0.075, y_sae_end, X_VDD + 0.075, y_bar)
-    box("met3", X_VDD - 0.15, y_iso_end - 0.165, X_VDD + 0.15, y_iso)
+    for y in (y_iso_end, y_iso):
+        square("via3", X_VDD, y, 0.2)
+        box("met3", X_VDD - 0.19, y - 0.165, X_VDD + 0.19, y + 0.165)
+        box("met4", X_VDD - 0.165, y - 0.165, X_VDD + 0.165, y + 0.165)
+    box("met4", X_VDD - 0.15, y_iso_end, X_VDD + 0.15, y_iso)
 
     # implants of the input and nfet quads, cut for the substrate taps
     y_implant = y_low - 0.3

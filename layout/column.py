@@ -14,8 +14,8 @@ import klayout.db as db
 # Copied by hand from the sense amplifier schematic. A change of its sizes is
 # made here alone, and the rows, gates and links follow it. The input pair,
 # cross-coupled nfets and cross-coupled pfets are 2 x 2 quads, two fingers a
-# side, named NAME0 and NAME1 in the schematic. Devices that share a gate
-# column across a well edge need the same length.
+# side, named NAME0 and NAME1 in the schematic. The logic's nfet and pfet
+# rows share gate columns, so each pair of them needs one length.
 #              W     L     fingers
 SENSE_AMP = {
     "is":    (2.0,  0.50, 1),    # XMisa XMisb, isolation pfets

@@ -97,7 +97,7 @@ SKEWED = PROGRAM + [(True, True, 15, True), (False, True, 0, True)]
 
 def test_known_energy_of_each_block():
     by_block, reads = energy.measure(block_wave(SKEWED), VDD)
-    assert reads == 2
+    assert reads == 3
     assert by_block["control"] == pytest.approx(1.8e-12, rel=0.01)
     assert by_block["sense"] == pytest.approx(3.6e-12, rel=0.01)
     assert by_block["array"] == pytest.approx(0, abs=1e-15)
@@ -108,7 +108,7 @@ def test_known_energy_of_each_block():
 def test_same_reads_as_the_read_bench():
     wave = block_wave(SKEWED)
     by_block, _ = energy.measure(wave, VDD)
-    assert 1e12 * by_block["control"] == pytest.approx(read.measure(wave, VDD)["energy_fast_pj"], rel=1e-9)
+    assert 1e12 * by_block["control"] == pytest.approx(read.measure(wave, VDD)[0]["energy_fast_pj"], rel=1e-9)
 
 
 def test_run_ending_inside_a_read_fails():

@@ -110,13 +110,12 @@ XMfirp1    fir_s   we       fir_t   vdd  sky130_fd_pr__pfet_01v8 w=6.0  l=0.15 a
 XMfirp2    fir_t   win_n    vdd     vdd  sky130_fd_pr__pfet_01v8 w=6.0  l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58
 
 * sae driver, two stages into 16 drawn slices
-* The slices' own sae wiring (21.6 fF each) and gates come to about 500 fF.
-* An 8 um pfet gave a 1.2 ns rise at ss_cold, which added 0.8 ns to access,
-* so the last stage is 32 um for a rise near 0.3 ns.
-XMsae0n    sae_n   fire     vss     vss  sky130_fd_pr__nfet_01v8 w=4.0  l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58
-XMsae0p    sae_n   fire     vdd     vdd  sky130_fd_pr__pfet_01v8 w=8.0  l=0.15 ad=2.32  as=2.32  pd=16.58 ps=16.58
-XMsae1n    sae     sae_n    vss     vss  sky130_fd_pr__nfet_01v8 w=16.0 l=0.15 ad=4.64  as=4.64  pd=32.58 ps=32.58
-XMsae1p    sae     sae_n    vdd     vdd  sky130_fd_pr__pfet_01v8 w=32.0 l=0.15 ad=9.28  as=9.28  pd=64.58 ps=64.58
+* The slices' own sae wiring (4.3 fF each) and gates come to about 250 fF,
+* so a 16 um last stage rises in about 0.3 ns at ss_cold.
+XMsae0n    sae_n   fire     vss     vss  sky130_fd_pr__nfet_01v8 w=2.0  l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+XMsae0p    sae_n   fire     vdd     vdd  sky130_fd_pr__pfet_01v8 w=4.0  l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58
+XMsae1n    sae     sae_n    vss     vss  sky130_fd_pr__nfet_01v8 w=8.0  l=0.15 ad=2.32  as=2.32  pd=16.58 ps=16.58
+XMsae1p    sae     sae_n    vdd     vdd  sky130_fd_pr__pfet_01v8 w=16.0 l=0.15 ad=4.64  as=4.64  pd=32.58 ps=32.58
 
 * write enable, the delayed window in a write
 * The write drivers take the window after the address settle delay, like the

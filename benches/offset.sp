@@ -8,8 +8,11 @@ Sense amplifier input offset of the column
 * ------------------------------------------------------------------------------
 * Sense enable phases
 * ------------------------------------------------------------------------------
-.param high = 1.8n
-.param low  = 2.6n
+* sae stays high as long as in a fast read at ss_cold with the macro's
+* minimum clock phases, its shortest, and a decision takes 6 ns as a cycle
+* does.
+.param high = 1.4n
+.param low  = 3.5n
 
 * ------------------------------------------------------------------------------
 * Stimulus

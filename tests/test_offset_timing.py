@@ -51,8 +51,8 @@ def parameter(name):
 def test_phases_are_the_first_parameters():
     params = [line.split()[1] for line in DECK.read_text().splitlines() if line.startswith(".param")]
     assert params[:2] == ["high", "low"]
-    assert parameter("high") == pytest.approx(1.8e-9)
-    assert parameter("low") == pytest.approx(2.6e-9)
+    assert parameter("high") == pytest.approx(1.4e-9)
+    assert parameter("low") == pytest.approx(3.5e-9)
 
 
 @pytest.mark.parametrize("prev", [0, 1])

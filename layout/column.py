@@ -23,7 +23,7 @@ SENSE_AMP = {
     "tl":    (1.0,  0.15, 2),    # XMtl*, tail
     "na":    (2.0,  0.25, 2),    # XMna* XMnb*, cross-coupled nfets
     "pa":    (1.0,  0.30, 2),    # XMpa* XMpb*, cross-coupled pfets
-    "ro":    (1.0,  0.15, 1),    # XMroa XMrob XMrxa XMrxb, reset
+    "ro":    (1.0,  0.15, 1),    # XMroa XMrob, reset
     "bn":    (0.5,  0.15, 1),    # XMban XMbbn, buffer nfets
     "bp":    (1.0,  0.15, 1),    # XMbap XMbbp, buffer pfets
     "sp":    (0.84, 0.15, 1),    # XMsp* XMrp*, SR latch pfets
@@ -882,21 +882,10 @@ def latch(second):
     y = y_top - w_na
     y_lower_n = y
     y_top = y - 0.52
-    first, _ = pair_row(y_top, w_pa, [("d", "oa"), ("g", "ob", l_pa), ("d", "vdd"),
-                                       ("g", "sae", l_ro), ("d", "xa")])
+    first, _ = pair_row(y_top, w_pa, [("d", "oa"), ("g", "ob", l_pa), ("d", "vdd")])
     n0, n1 = gate(lower, "ob")
     pbox("poly", n0, y_top, n1, y)
     pbox("li", X_OUTER - 0.085, first.strap[1] - 0.1, X_OUTER + 0.085, lower.strap[0] + 0.1)
-    x_reset, = first.centres("xa")
-    y_jog = y - 0.26
-    pbox("li", x_inner - 0.085, y_jog - 0.085, x_inner + 0.085, lower.strap[0] + 0.1)
-    pbox("li", x_inner - 0.085, y_jog - 0.085, x_reset + 0.085, y_jog + 0.085)
-    pbox("li", x_reset - 0.085, first.strap[1] - 0.1, x_reset + 0.085, y_jog)
-
-    # the reset gates on a bar, reached by the centre sae column
-    r0, r1 = gate(first, "sae")
-    box("poly", r0, y_jog - 0.075, mirror(r0), y_jog + 0.075)
-    pbox("poly", r0, y_top, r1, y_jog)
 
     # pfet sources to the vdd rail
     x_vdd, = first.centres("vdd")
@@ -914,6 +903,7 @@ def latch(second):
     second, _ = pair_row(y_top, w_pa, [("d", "vdd"), ("g", "oa", l_pa), ("d", "ob"),
                                         ("g", "sae", l_ro), ("d", "vdd")])
     pfet_links(first, second, y_high, y_low)
+    r0, r1 = gate(second, "sae")
 
     # pfet sources to the vdd rail
     y_mid = y_top - w_pa / 2

@@ -86,17 +86,20 @@ Xdw   dout 0 wire_output
 * Initial state
 * ------------------------------------------------------------------------------
 * checkerboard in the cells, latch at prev ahead of its first decision
-.ic v(xcol.x0.q)=0      v(xcol.x1.q)={vdd}  v(xcol.x2.q)=0      v(xcol.x3.q)={vdd}
-.ic v(xcol.x4.q)=0      v(xcol.x5.q)={vdd}  v(xcol.x6.q)=0      v(xcol.x7.q)={vdd}
-.ic v(xcol.x8.q)=0      v(xcol.x9.q)={vdd}  v(xcol.x10.q)=0     v(xcol.x11.q)={vdd}
-.ic v(xcol.x12.q)=0     v(xcol.x13.q)={vdd} v(xcol.x14.q)=0     v(xcol.x15.q)={vdd}
-.ic v(xcol.x0.qb)={vdd} v(xcol.x1.qb)=0     v(xcol.x2.qb)={vdd} v(xcol.x3.qb)=0
-.ic v(xcol.x4.qb)={vdd} v(xcol.x5.qb)=0     v(xcol.x6.qb)={vdd} v(xcol.x7.qb)=0
-.ic v(xcol.x8.qb)={vdd} v(xcol.x9.qb)=0     v(xcol.x10.qb)={vdd} v(xcol.x11.qb)=0
-.ic v(xcol.x12.qb)={vdd} v(xcol.x13.qb)=0   v(xcol.x14.qb)={vdd} v(xcol.x15.qb)=0
-.ic v(xcol.xsense.q)={prev * vdd} v(xcol.xsense.qb)={vdd - prev * vdd}
+* The names are those of the extracted slice, which every run simulates.
+.ic v(xcol.x0_q)=0       v(xcol.x1_q)={vdd}   v(xcol.x2_q)=0       v(xcol.x3_q)={vdd}
+.ic v(xcol.x4_q)=0       v(xcol.x5_q)={vdd}   v(xcol.x6_q)=0       v(xcol.x7_q)={vdd}
+.ic v(xcol.x8_q)=0       v(xcol.x9_q)={vdd}   v(xcol.x10_q)=0      v(xcol.x11_q)={vdd}
+.ic v(xcol.x12_q)=0      v(xcol.x13_q)={vdd}  v(xcol.x14_q)=0      v(xcol.x15_q)={vdd}
+.ic v(xcol.x0_qb)={vdd}  v(xcol.x1_qb)=0      v(xcol.x2_qb)={vdd}  v(xcol.x3_qb)=0
+.ic v(xcol.x4_qb)={vdd}  v(xcol.x5_qb)=0      v(xcol.x6_qb)={vdd}  v(xcol.x7_qb)=0
+.ic v(xcol.x8_qb)={vdd}  v(xcol.x9_qb)=0      v(xcol.x10_qb)={vdd} v(xcol.x11_qb)=0
+.ic v(xcol.x12_qb)={vdd} v(xcol.x13_qb)=0     v(xcol.x14_qb)={vdd} v(xcol.x15_qb)=0
+.ic v(xcol.xsense_q)={prev * vdd} v(xcol.xsense_qb)={vdd - prev * vdd}
 
-.tran 5p {finish} 0 20p
+* The step limit gives the quiet phases room: at 20 ps one sample took
+* about 45 CPU-seconds, and the thresholds moved by one search step.
+.tran 5p {finish} 0 100p
 
 * ------------------------------------------------------------------------------
 * Threshold search

@@ -11,10 +11,11 @@
 * sae edge. Floating input gates follow their sources through Cgs as the tail
 * falls, which slowed the decision past 1 ns and let the isolation Vth set
 * 0.15 mV of offset per mV.
-* 2.0/0.5: its Ron lets the input gates sag with the kick as the tail falls,
-* which lowers the input overdrive and the referred offset of the cross nfets
-XMisa  inp  iso bl   vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMisb  inn  iso blb  vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 1.0/0.5: its Ron lets the input gates sag with the kick as the tail falls,
+* which lowers the input overdrive and the referred offset of the cross
+* nfets, and its gates switch in every read, so it is no wider
+XMisa  inp  iso bl   vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMisb  inn  iso blb  vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ------------------------------------------------------------------------------
 * StrongARM latch

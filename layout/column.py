@@ -18,7 +18,7 @@ import klayout.db as db
 # rows share gate columns, so each pair of them needs one length.
 #              W     L     fingers
 SENSE_AMP = {
-    "is":    (2.0,  0.50, 1),    # XMisa XMisb, isolation pfets
+    "is":    (1.0,  0.50, 1),    # XMisa XMisb, isolation pfets
     "ia":    (3.0,  1.00, 2),    # XMia* XMib*, input pair
     "tl":    (1.0,  0.15, 2),    # XMtl*, tail
     "na":    (2.0,  0.25, 2),    # XMna* XMnb*, cross-coupled nfets

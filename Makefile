@@ -55,13 +55,17 @@ read: $(COSIM_LIBRARY) layout
 # ------------------------------------------------------------------------------
 # Each writes its figures under build/characterisation and its table in
 # spec/table.md there.
-.PHONY: high-phase read-tight energy offset-mismatch crossings
+.PHONY: clock-limits read-tight energy offset-mismatch crossings
 
 CHARACTERISATION = build/characterisation
 
-# one read at the shortest clock high phase, at ss_cold
-high-phase: $(COSIM_LIBRARY) layout
-	signoff sim benches/high_phase.toml high_phase --corner ss_cold --out $(CHARACTERISATION)/high_phase
+# the read bench at ss_cold with a shorter high or low phase than the
+# stated minimum; a run that reads wrong still records its figures
+CLOCK_LIMITS = ss_cold_high_2p4,ss_cold_high_2p7,ss_cold_low_1p8,ss_cold_low_2p2
+
+clock-limits: $(COSIM_LIBRARY) layout
+	-signoff sim benches/clock_limits.toml read --corner $(CLOCK_LIMITS) -j $(CORES) \
+		--out $(CHARACTERISATION)/clock_limits
 
 # the read bench at ss_cold as in CI and with reltol 1e-4 and a 20 ps step
 # limit, whose splits and access times must agree within 5 %

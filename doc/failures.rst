@@ -477,3 +477,88 @@ from ``signoff sim`` of the ``model`` bench at the five corners.
    high the balanced latch regenerates and ``.noise`` has no meaning, so the
    noise deck biases ``sae`` where the latch nodes have fallen by 2 % of vdd,
    which makes the estimate high rather than low.
+
+13. Sense enable and the minimum cycle
+======================================
+
+13.1 Previous word returned after a robust read
+   A deck of the macro with its pins driven straight at the sequencer's
+   timing, 6 ns cycle and 3.2 ns high phase, read row 0 robust and then
+   row 1, which holds the complement, fast (``signoff sim`` at ss_cold,
+   sixteen extracted slices of the first drawing). The fast read returned
+   row 0's word in every bit. Its split at ``sae`` was 42.7 mV, and the
+   inputs of column 12's amplifier were still 151 mV apart the previous
+   read's way when precharge ended. ``sae`` fell with the replica's
+   precharge, 1.92 ns after the window closed, so the amplifier's reset and
+   the reopening of its isolation came after precharge had ended. Fix: the
+   read gate also takes the window (``win_n``), so ``sae`` falls 0.6 ns after
+   the window closes, early in the precharge. The same deck then read every
+   word right, with fast splits of 182 to 197 mV and the inputs within
+   7.5 mV at the end of precharge.
+
+13.2 The read bench did not run the failing sequence
+   The read program read fast after fast and robust after robust, and its
+   reads after a write used rows 0, 2 and 15 only. On the circuits before
+   the fix of 13.1, the extended program at a 6 ns cycle with a 3.4 ns high
+   phase returned the previous word in all 16 bits of the fast read right
+   after the robust read of the complement at ss_cold, with an 87 mV split,
+   and the robust split fell from 815 to 265 mV (``read`` bench, ss_cold).
+   Fix: 13.1. The read program now holds that pair and reads of rows 3 and
+   4 right after a write of the other row, and the function programs hold
+   the pair too.
+
+13.3 Initial state of the offset bench not applied
+   The offset bench set its cells and output latch by their schematic
+   names (``xcol.x0.q``). The extracted slice names them ``xcol.x0_q``, and
+   ngspice ignores an ``.ic`` on a missing node without a message, so since
+   the slice was drawn every offset run started its cells from the
+   operating point. Fix: the extracted names, as in the macro benches.
+
+13.4 Cost of an offset sample
+   One offset sample of the extracted slice took about 45 CPU-seconds with
+   the macro's timing and a 20 ps step limit, so the two-seed run at five
+   corners would take over 35 CPU-hours. Fix: a 100 ps step limit, which
+   keeps every edge at the truncation error's step. One sample then took
+   about 25 CPU-seconds, and 100 samples at ff_hot gave the same sigma
+   (2.60 mV) with both limits (seed 7, extracted slice of section 14,
+   attempt 1).
+
+14. Sense amplifier redrawn
+===========================
+
+Each failure below was reported by ``signoff run signoff/column.toml`` on a
+draft of the redrawn amplifier, whose pairs sit in 2 x 2 common-centroid
+quads with their widths along the slice.
+
+14.1 Output pfet outside its well
+   The 1.5 um output pfet was aligned to the top of the 0.84 um latch pfets
+   and hung out of the nwell (DRC, and LVS with 86 nfets against 85). Fix:
+   aligned to their bottom edge.
+
+14.2 Contacts and implants too close
+   The gate contacts of ``sa`` and ``sb`` broke poly.2 and npc.2, and
+   ``sb``'s met the ``sae`` column. Links narrower than the pads they joined
+   left notches (li.3, poly.2), the buffer taps left implant slivers
+   (nsdm.1, psdm.2), npc gaps under 0.27 um remained between neighbouring
+   contacts (npc.2), a contact neck was wider than its gate (poly.4), the
+   well edge sat 0.33 um from the nfet buffers (diff/tap.9) and a thin li
+   joint broke li.1. Fix: each shape moved or merged, as the rule asked.
+
+14.3 Systematic offset of the first drawing
+   The first clean drawing had a nominal threshold of +4.05 and +4.10 mV at
+   tt (previous output 0 and 1). ``inn``'s jump ran next to ``xb``'s
+   crossover (0.15 fF), and the ``sae`` port line sat just above ``oa``'s
+   jump (0.19 fF). Fix: the crossover lines enclose the input lines, so
+   each input line neighbours its own side's drain line, and the ``sae``
+   line moved between the buffer rows. The threshold is within 0.55 mV at
+   all five corners since.
+
+14.4 Layout not robust to a change of size
+   Link stubs assumed where a contact strap ends, and a longer pfet collided
+   at the slice centre (DRC of builds with other W and L). Fix: stubs attach
+   to the straps' ends, and assertions stop a size that does not fit.
+
+14.5 Supply rail split under ``iso``
+   Splitting the centre vdd rail raised ``iso`` from 5.65 to 6.32 fF, because
+   the rail had shielded it from the wiring below. Fix: one rail, and
+   ``iso`` on met4 (4.68 fF).

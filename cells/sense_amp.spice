@@ -27,12 +27,13 @@ XMtl0  tail sae vss  vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd
 XMtl1  tail sae vss  vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * input pair
-* two 3.0/1.0 fingers a side: 2.2 mV pair sigma, and a low current density
-* that keeps the cross nfets' offset at about 0.35 mV per mV at the input
-XMia0  xa   inp tail vss sky130_fd_pr__nfet_01v8 w=3.0 l=1.0 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMia1  xa   inp tail vss sky130_fd_pr__nfet_01v8 w=3.0 l=1.0 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMib0  xb   inn tail vss sky130_fd_pr__nfet_01v8 w=3.0 l=1.0 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMib1  xb   inn tail vss sky130_fd_pr__nfet_01v8 w=3.0 l=1.0 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* two 2.0/1.0 fingers a side: 2.8 mV pair sigma and a low current density.
+* With the cross nfets' own offset largely cancelled (reset below), a third
+* less gate area than 3.0/1.0 saves its channel charge in every read.
+XMia0  xa   inp tail vss sky130_fd_pr__nfet_01v8 w=2.0 l=1.0 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMia1  xa   inp tail vss sky130_fd_pr__nfet_01v8 w=2.0 l=1.0 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMib0  xb   inn tail vss sky130_fd_pr__nfet_01v8 w=2.0 l=1.0 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMib1  xb   inn tail vss sky130_fd_pr__nfet_01v8 w=2.0 l=1.0 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * cross-coupled nfets
 * two 2.0/0.25 fingers a side: 7.2 mV pair sigma at 0.35 mV per mV. Longer
@@ -43,22 +44,22 @@ XMnb0  ob   oa  xb   vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.25 ad=0.58 as=0.58 pd
 XMnb1  ob   oa  xb   vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * cross-coupled pfets
-* two 1.0/0.3 fingers a side: 10.7 mV pair sigma, acts only late in
+* two 0.5/0.3 fingers a side: 15 mV pair sigma, acts only late in
 * regeneration
-XMpa0  oa   ob  vdd  vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMpa1  oa   ob  vdd  vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMpb0  ob   oa  vdd  vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMpb1  ob   oa  vdd  vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpa0  oa   ob  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMpa1  oa   ob  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMpb0  ob   oa  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMpb1  ob   oa  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * reset, latch nodes only
 * xa and xb are left to recharge through the cross nfets to a threshold
 * below vdd, so each cross nfet starts the next decision at its own
 * threshold and its Vth mismatch largely cancels. Reset to vdd, they cost
 * about 48 fJ a decision and a third more offset.
-* 1.0/0.15: restores oa and ob, and through them xa and xb, within the
+* 0.5/0.15: restores oa and ob, and through them xa and xb, within the
 * precharge phase at ss_cold
-XMroa  oa   sae vdd  vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-XMrob  ob   sae vdd  vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XMroa  oa   sae vdd  vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145  as=0.145  pd=1.58 ps=1.58
+XMrob  ob   sae vdd  vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145  as=0.145  pd=1.58 ps=1.58
 
 * ------------------------------------------------------------------------------
 * Output latch

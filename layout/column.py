@@ -19,11 +19,11 @@ import klayout.db as db
 #              W     L     fingers
 SENSE_AMP = {
     "is":    (1.0,  0.50, 1),    # XMisa XMisb, isolation pfets
-    "ia":    (3.0,  1.00, 2),    # XMia* XMib*, input pair
+    "ia":    (2.0,  1.00, 2),    # XMia* XMib*, input pair
     "tl":    (1.0,  0.15, 2),    # XMtl*, tail
     "na":    (2.0,  0.25, 2),    # XMna* XMnb*, cross-coupled nfets
-    "pa":    (1.0,  0.30, 2),    # XMpa* XMpb*, cross-coupled pfets
-    "ro":    (1.0,  0.15, 1),    # XMroa XMrob, reset
+    "pa":    (0.5,  0.30, 2),    # XMpa* XMpb*, cross-coupled pfets
+    "ro":    (0.5,  0.15, 1),    # XMroa XMrob, reset
     "bn":    (0.5,  0.15, 1),    # XMban XMbbn, buffer nfets
     "bp":    (1.0,  0.15, 1),    # XMbap XMbbp, buffer pfets
     "sp":    (0.84, 0.15, 1),    # XMsp* XMrp*, SR latch pfets

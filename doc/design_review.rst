@@ -5,9 +5,10 @@ Design review
 The plan of the macro was reviewed against the specification before design
 work began, and a second reading of the plan added four cases. A reading of
 the first release's netlists and benches, with short simulations of copies
-of them, added the cases R3-1 to R3-5. The table below keeps each failing
-case, its severity, the fix that the design carries and the test or run that
-covers it. "Not yet" names the release that will cover a case.
+of them, added the cases R3-1 to R3-5. A reading of the second and third
+releases added R4-1 to R4-6, and a review of the change planned after them
+added C4-1 to C4-5. The table below keeps each failing case, its severity,
+the fix that the design carries and the test or run that covers it.
 
 1. Findings
 ===========
@@ -167,6 +168,96 @@ covers it. "Not yet" names the release that will cover a case.
      - The split figures take every read, including reads right after a
        write.
      - ``read`` bench at every corner, ``tests/test_read_measure.py``.
+   * - R4-1
+     - At ss_cold with a 6 ns cycle, a fast read right after a robust read
+       of other data returned the previous word. ``sae`` fell with the
+       replica's precharge, about 2 ns into the low phase, and the
+       amplifier's inputs still carried the last decision when precharge
+       ended.
+     - serious
+     - The read gate takes the window, so ``sae`` falls 0.6 ns after the
+       window closes (ss_cold) and the inputs settle within the precharge.
+       The minimum phases are stated: 3.2 ns high, 2.8 ns low, a 6.0 ns
+       period.
+     - ``read`` bench at the minimum phases at every corner, with a fast
+       read right after a robust read of the complement
+       (``split_fast_after_robust_mv``, ``access_fast_after_robust_ns``,
+       rows ``split_fast``, ``access_fast``, ``read_errors``). The pair is
+       also in the ``patterns`` and ``corners`` programs.
+       ``make clock-limits`` reads at shorter phases at ss_cold.
+   * - R4-2
+     - The drawn slice doubled the read energy (11.69 pJ), most of it the
+       amplifier's wiring and the 500 fF ``sae`` net.
+     - serious
+     - The amplifier is redrawn in 2 x 2 quads with short routes, the
+       ``sae`` driver is sized for the lighter net, and three attempts cut
+       the amplifier's own energy (Design failures, section 15).
+     - ``read`` bench at tt (row ``read_energy``, 6.88 pJ, unmet and listed
+       with its analysis) and ``make energy`` by block with the drawn
+       wiring. The extracted capacitance of each clocked net is in the
+       datasheet.
+   * - R4-3
+     - Two 300-sample draws of the offset at one corner differed by
+       0.6 mV, so one draw does not show the design's sigma.
+     - serious
+     - The design's sigma is the pooled figure of two draws.
+     - ``make offset-mismatch``: seeds 7 and 2027, 300 samples each, at all
+       five corners on the extracted slice, pooled.
+   * - R4-4
+     - The fast split moved with the simulator's step control.
+     - minor
+     - Split and access figures are held to a run with tight settings.
+     - ``make read-tight``: the ``read`` bench at ss_cold against a run with
+       ``reltol=1e-4`` and a 20 ps step limit, within 5 %.
+   * - R4-5
+     - The least fast split was in a read of another row right after a
+       write, which the ``read`` program did not hold.
+     - minor
+     - None in the circuit.
+     - ``read`` program: fast read of row 3 right after a write of row 4,
+       robust read of row 4 right after a write of row 3, opposite data
+       (``split_*_after_write_mv``).
+   * - R4-6
+     - ``make read`` stopped in a fresh clone, because it did not build the
+       layout.
+     - minor
+     - Every make target that simulates the macro depends on the layout.
+     - ``make read`` in a fresh clone.
+   * - C4-1
+     - The energy budget lay below the amplifier's measured floor.
+     - serious
+     - Budget from measured floors, three recorded attempts, and an
+       analysis of energy a decision against offset variance.
+     - Design failures, section 15.
+   * - C4-2
+     - At a 6 ns period the amplifier's reset had no time budget, and no
+       maximum high phase followed from the statements.
+     - serious
+     - The reset starts with the window's close, independently of the
+       replica, and the datasheet states the minimum high and low phases
+       and their sum.
+     - As R4-1.
+   * - C4-3
+     - The split and access rows never measured a fast read right after a
+       robust read.
+     - serious
+     - The ``read`` program holds that pair.
+     - As R4-1, and ``tests/test_read_measure.py``.
+   * - C4-4
+     - 2 x 2 quads cannot hold three fingers a side.
+     - minor
+     - Two fingers a side: the input pair 2.0/1.0, the cross-coupled nfets
+       2.0/0.25, the cross-coupled pfets 0.5/0.3.
+     - ``signoff run signoff/column.toml`` (DRC, LVS, offset row).
+   * - C4-5
+     - The offset bench pulsed ``sae`` for 0.8 ns, unlike the macro, and the
+       characterisation left out the corners with the highest sigma.
+     - minor
+     - The ``offset`` bench holds ``sae`` for 1.4 ns in a 6 ns cycle, as in
+       the shortest fast read at the minimum phases, and the
+       characterisation covers all five corners.
+     - ``offset`` bench (rows ``sa_offset_sigma``,
+       ``offset_systematic_prev0/1``), ``make offset-mismatch``.
 
 2. Changes to the plan
 ======================
@@ -200,6 +291,14 @@ its own yet, and each is listed here for the next one.
      - ``pre_b`` also waits for a four-stage copy of the row path, and
        ``wl_gate`` is an OAI21 and a driver, closed by the tap select.
      - DR-9, and a strong ``wl_gate`` for 24 gate inputs.
+   * - ``sense_amp``
+     - ``xa`` and ``xb`` have no reset devices and recharge through the
+       cross-coupled nfets. Every pair has two fingers a side in a 2 x 2
+       quad, and the isolation pfets are 1.0/0.5.
+     - Read energy and offset (Design failures, sections 14 and 15).
+   * - ``control``
+     - ``sae`` falls with the window, not with the replica's precharge.
+     - R4-1.
    * - ``sram_sequencer``
      - ``pre_n`` and ``wl_en`` are each the XOR of a rising-edge and a
        falling-edge flip-flop.

@@ -562,3 +562,111 @@ quads with their widths along the slice.
    Splitting the centre vdd rail raised ``iso`` from 5.65 to 6.32 fF, because
    the rail had shielded it from the wiring below. Fix: one rail, and
    ``iso`` on met4 (4.68 fF).
+
+15. Read energy, third series
+=============================
+
+The sense amplifier was redrawn in 2 x 2 common-centroid quads (section 14)
+and the ``sae`` driver sized for the lighter net, and then three attempts
+were made at the amplifier's own energy a decision. Each row below was run on
+the macro with sixteen extracted slices at a 6 ns cycle (3.2 ns high, 2.8 ns
+low). Energy by block comes from the ``energy`` bench at tt, whose blocks add
+up to the ``read`` bench's figure within 0.01 % in every row. The offset is
+the pooled sigma of two 100-sample draws (seeds 7 and 2027) of the ``offset``
+bench on the extracted slice at ff_hot, the corner with the largest sigma
+before. Access is the ``read`` bench's fast access at ss_cold. Figures are
+pJ per fast read.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Sense
+     - Control
+     - Precharge
+     - Decoder
+     - Replica and write
+     - Total
+     - Offset (mV)
+     - Access (ns)
+   * - First drawing, 10 ns cycle
+     - 7.341
+     - 3.315
+     - 0.271
+     - 0.439
+     - 0.325
+     - 11.690
+     - 4.19, 4.80 (300 each)
+     - 3.65
+   * - Redrawn, ``sae`` driver 16/8 um
+     - 5.114
+     - 2.116
+     - 0.290
+     - 0.436
+     - 0.311
+     - 8.268
+     - 4.18
+     - 3.23
+   * - a. ``xa`` and ``xb`` not reset
+     - 4.658
+     - 1.970
+     - 0.395
+     - 0.436
+     - 0.311
+     - 7.770
+     - 2.65
+     - 3.11
+   * - b. As a, isolation 1.0/0.5
+     - 4.297
+     - 1.969
+     - 0.387
+     - 0.436
+     - 0.313
+     - 7.402
+     - 2.77
+     - 3.18
+   * - c. As b, input pair 2.0/1.0, cross pfets and resets 0.5 um
+     - 3.885
+     - 1.900
+     - 0.344
+     - 0.436
+     - 0.312
+     - 6.878
+     - 3.38
+     - 3.14
+
+Attempt c is the design. In attempt a the reset of ``xa`` and ``xb`` was left
+out: they recharge through the cross-coupled nfets to a threshold below vdd,
+so each cross nfet starts its decision at its own threshold and its Vth
+mismatch largely cancels. The sigma fell by a third and each decision saved
+about 29 fJ, while the precharge took 0.1 pJ more. In attempt b the isolation
+gates, which switch in every read, were halved. In attempt c the input pair
+lost a third of its gate area, which the lower sigma allowed. The fast splits
+at ss_cold were 193, 155, 192 and 174 mV, and every read was right at every
+step.
+
+The row stays unmet. At 6.88 pJ the sixteen amplifiers take 3.89 pJ, 243 fJ
+each, and the other blocks 2.99 pJ. Their floors are set by their loads and
+not by the amplifier. Control switches about 0.59 pF in every read, as
+estimated from the gate areas on each net and its wiring: ``sae``
+about 190 fF (16 slices of 3.8 fF wiring, a tail of 2 um, two resets of
+0.5 um and two isolation-control gates, and the driver's drains), ``wl_gate``
+about 144 fF (8 predecoder and 16 row-gate inputs), ``pre_b`` about 84 fF
+(16 precharge sets), ``rwl`` about 80 fF (segment A's row-like load) and the
+``sae`` driver's 24 um input. Decoder and wordline, precharge, replica and
+write are set by the row, the bitlines and the replica, which the timing
+needs. For 6 pJ the amplifiers may take 3.01 pJ, 188 fJ a decision.
+
+Energy a decision against offset variance. The input pair's gate area
+sets its share of the offset variance, and its channel charge is drawn in
+every decision. Between attempts b and c its area fell by a third and the
+decision by 26 fJ, the halved pfets and resets included, so the input pair
+takes at most 52 fJ of c's 243 fJ. Halving the isolation width saved 23 fJ
+(attempt b), so its gates still take about 23 fJ. The remaining 168 fJ or
+more charge the latch nodes, tail, latch node buffers, output latch and
+output stage, and with the isolation they come to at least 191 fJ, more than
+the 188 fJ that 6 pJ leaves. No input pair, however small, meets the row
+while the other blocks stay at their floors, although the offset leaves
+room (3.38 mV pooled at ff_hot against the target of 5.0 mV, with an input
+pair sigma of 2.80 mV from the kit's mismatch model). The row is listed as
+unmet with its best figure, 6.88 pJ.

@@ -51,17 +51,21 @@ SENSE_SPLIT           = 0.1
 SENSE_PERIOD          = 3.2e-9
 SENSE_FIRST           = 1.5e-9
 
+# Decisions 6 ns apart with sae high for 1.4 ns, as in the offset bench. With
+# 2.3 ns between sae pulses the nominal slice at ss_cold kept its previous
+# decision for splits up to 37 mV, because xa and xb recharge slowly through
+# the cross-coupled nfets.
 OFFSET_SAMPLES        = 30
 OFFSET_RANGE          = 0.032
 OFFSET_DECISIONS      = 40
 OFFSET_BISECTIONS     = 5
 OFFSET_STEP           = 1e-3
 OFFSET_BELOW          = 3e-3
-OFFSET_PERIOD         = 4.2e-9
+OFFSET_PERIOD         = 6e-9
 OFFSET_FIRST          = 2e-9
-OFFSET_WIDTH          = 1.8e-9
-OFFSET_RESTORE        = 2.15e-9
-OFFSET_READ           = 2.7e-9
+OFFSET_WIDTH          = 1.4e-9
+OFFSET_RESTORE        = 1.75e-9
+OFFSET_READ           = 4.9e-9
 
 NOISE_BALANCE         = 1e-3
 NOISE_DROP            = 0.02
@@ -269,6 +273,28 @@ def column_node(text, instance, path):
     if re.search(rf"(?<![\w.]){re.escape(flat)}(?![\w.])", body):
         return f"{instance}.{flat}"
     return f"{instance}.{path}"
+
+
+def load_slice(text):
+    """The column without its bitcells, as subcircuit column_load.
+
+    In the flat extraction a cell's devices and wiring touch its own nets
+    (x3_q), and in the schematic the cells are bitcell instances.
+    """
+    lines = subcircuit(text, "column").splitlines()
+    kept = [re.sub(r"(?i)^\.subckt\s+column\b", ".subckt column_load", lines[0])]
+    dropped = 0
+    for line in lines[1:-1]:
+        parts = line.split()
+        cell = parts and (parts[-1].lower() == "bitcell"
+                          or any(re.match(r"(?i)^x\d+[_.]", part) for part in parts[1:]))
+        if cell:
+            dropped += 1
+        else:
+            kept.append(line)
+    if not dropped:
+        raise BlockError("the column holds no bitcells to leave out of its load slice")
+    return "\n".join(kept + [".ends column_load"])
 
 
 def column_state(text, instance, latch):
@@ -642,13 +668,17 @@ def stimulus(vdd):
     return "\n".join(f"V{pin} {pin}_ramp 0 pwl({pwl(levels, vdd)})" for pin, levels in pins.items())
 
 
-def timing_loads(loads):
+def timing_loads(loads, text):
     """Sixteen slices on each row, sae, pre_b and wr_en.
 
     A row that the deck selects carries sixteen schematic bitcells and the
     extracted wire, because a fast read closes the row before it reaches vdd
     and the access gates' charge is far from linear there. The other rows
-    stay low and carry the slices' charge as one capacitor.
+    stay low and carry the slices' charge as one capacitor. sae, pre_b and
+    wr_en drive sixteen extracted slices without their bitcells: on the redrawn
+    slice most of the sae load is gates that switch with the amplifier, and
+    its charge as one capacitor put sae 4 ps late and the row 6 ps early at
+    ss_cold, which moved the fast split by about 30 mV.
     """
     selected = sorted({row for _, row, _, _ in CYCLES})
     lines = []
@@ -660,20 +690,77 @@ def timing_loads(loads):
         for slice_ in range(SLICES):
             lines.append(f"Xload{row}_{slice_} wl{row} vdd vdd vdd 0 bitcell")
             lines.append(f".ic v(xload{row}_{slice_}.q)={{{slice_ % 2}*vdd}} v(xload{row}_{slice_}.qb)={{{1 - slice_ % 2}*vdd}}")
-    lines += [f"Csae sae 0 {SLICES * loads['sae_capacitance_f']:.6g}",
-              f"Cpre_b pre_b 0 {SLICES * loads['pre_b_capacitance_f']:.6g}",
-              f"Cwr_en wr_en 0 {SLICES * loads['wr_en_capacitance_f']:.6g}"]
+    lines += [load_slice(text), "Vrows_off rows_off 0 0"]
+    for slice_ in range(SLICES):
+        latch = slice_ % 2
+        lines.append(f"Xslice{slice_} {' '.join(['rows_off'] * ROWS)} pre_b wr_en rows_off sae "
+                     f"slice_dout{slice_} slice_bl{slice_} slice_blb{slice_} vdd 0 column_load")
+        lines.append(f".ic v({column_node(text, f'xslice{slice_}', 'xsense.q')})={{{latch}*vdd}} "
+                     f"v({column_node(text, f'xslice{slice_}', 'xsense.qb')})={{vdd-{latch}*vdd}}")
     return "\n".join(lines)
 
 
-def timing(runner, paths, vdd, loads):
+def timing(runner, paths, text, vdd, loads):
+    """Edges of each cycle, the address lead, and the deck's waveforms."""
     wordlines = " ".join(f"v(wl{row})" for row in range(ROWS))
     tend = FIRST_EDGE + len(CYCLES) * PERIOD
-    runner.run("timing", fill("timing.sp", {**paths, "SOURCES": stimulus(vdd), "LOADS": timing_loads(loads),
+    runner.run("timing", fill("timing.sp", {**paths, "SOURCES": stimulus(vdd), "LOADS": timing_loads(loads, text),
                                             "WORDLINES": wordlines, "TEND": f"{tend:.6g}"}))
     names = (["v(wl_en)", "v(xcontrol.win)", "v(rwl)", "v(tap_a)", "v(tap_b)", "v(sae)", "v(pre_b)", "v(wr_en)"]
              + [f"v(a{bit})" for bit in range(ADDRESS_BITS)] + [f"v(wl{row})" for row in range(ROWS)])
-    return timing_from(waveform(runner.path("timing.data"), names), vdd)
+    wave = waveform(runner.path("timing.data"), names)
+    events, lead = timing_from(wave, vdd)
+    return events, lead, wave
+
+
+# ------------------------------------------------------------------------------
+# Column read
+# ------------------------------------------------------------------------------
+def replay(time, values):
+    """A pwl list of a waveform, every time point kept."""
+    return " ".join(f"{instant:.6g} {value:.6g}" for instant, value in zip(time, values))
+
+
+def column_read(runner, paths, text, vdd, wave):
+    """Split of one extracted slice read on the timing deck's rows, pre_b and sae.
+
+    The signal-flow view integrates the cell's DC read current into the
+    bitline, and on the redrawn slice that read 9 to 11 % more split than the
+    slice itself on the same rows and sae, in both modes. The access device's
+    own channel charge, drawn from the bitline as the row rises, is not in a
+    DC table. The model takes the slice's split at each mode's sae as the
+    nominal figure, and scales it with the cell current by its integration.
+    """
+    rows = {mode: row for mode, row, _, we in CYCLES if not we}
+    sources = [f"Vsae sae 0 pwl({replay(wave['scale'], wave['v(sae)'])})",
+               f"Vpre pre_b 0 pwl({replay(wave['scale'], wave['v(pre_b)'])})"]
+    ports = []
+    for row in range(ROWS):
+        if row in rows.values():
+            sources.append(f"Vwl{row} wl{row} 0 pwl({replay(wave['scale'], wave[f'v(wl{row})'])})")
+            ports.append(f"wl{row}")
+        else:
+            ports.append("rows_off")
+    runner.run("column_read", fill("column_read.sp", {
+        **paths, "SOURCES": "\n".join(sources), "ROWS": " ".join(ports),
+        "STATE": column_state(text, "xcol", 0), "TEND": f"{wave['scale'][-1]:.6g}"}))
+    read = waveform(runner.path("column_read.data"), ["v(sae)", "v(bl)", "v(blb)"])
+    return column_split_from(read, vdd)
+
+
+def column_split_from(read, vdd):
+    """Bitline differential at sae rising through vdd/2 in each read cycle."""
+    time, half = read["scale"], vdd / 2
+    splits = {}
+    for edge, (mode, _, _, we) in zip(edge_times(), CYCLES):
+        if we:
+            continue
+        sae = crossing(time, read["v(sae)"], half, 1, edge, edge + PERIOD, f"sae in the {mode} read of the column")
+        split = abs(float(np.interp(sae, time, read["v(bl)"]) - np.interp(sae, time, read["v(blb)"])))
+        if split <= 0:
+            raise BlockError(f"the column's bitlines do not part in the {mode} read")
+        splits[mode] = split
+    return {"column_split_v": splits}
 
 
 def timing_from(wave, vdd):
@@ -766,7 +853,9 @@ def extract(directory, header, netlist, vdd, corner):
 
     # replica and timing
     record.update(replica(runner, paths, text, vdd))
-    record["timing"], record["t_address_to_wl_en_s"] = timing(runner, paths, vdd, {**loads, "wordline_wire_capacitance_f": record["wordline_wire_capacitance_f"]})
+    record["timing"], record["t_address_to_wl_en_s"], wave = timing(
+        runner, paths, text, vdd, {**loads, "wordline_wire_capacitance_f": record["wordline_wire_capacitance_f"]})
+    record.update(column_read(runner, paths, text, vdd, wave))
 
     record["cpu_s"] = {name: round(seconds, 2) for name, seconds in runner.cpu.items()}
     return record

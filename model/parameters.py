@@ -124,6 +124,12 @@ def check(record):
     if checked["cell_samples_a"].min() <= 0:
         raise ParameterError("parameters: a sampled cell draws no read current")
     _check_timing(record.get("timing"))
+    column = record.get("column_split_v")
+    if not isinstance(column, dict):
+        raise ParameterError("parameters: no column_split_v table")
+    for mode in MODES:
+        if _number(column, mode, "column_split_v") <= 0:
+            raise ParameterError(f"column_split_v: the {mode} split must be positive")
     return checked
 
 

@@ -149,15 +149,24 @@ def bitline_trace(parameters, mode, scale=1.0, stop_s=None):
     return times, np.array(trace)
 
 
-def split_v(parameters, mode, scale=1.0):
+def integrated_split_v(parameters, mode, scale=1.0):
     """Bitline differential at sae rising through vdd/2; the other bitline and its input stay at vdd."""
     _, trace = bitline_trace(parameters, mode, scale)
     split = parameters["vdd_v"] - trace[-1][0]
     return float(split) if np.ndim(split) == 0 else split
 
 
+def split_v(parameters, mode, scale=1.0):
+    """The extracted slice's split on the modelled edges, scaled with the cell current by the integration."""
+    nominal = integrated_split_v(parameters, mode)
+    if not nominal > 0:
+        raise ParameterError(f"the {mode} read integrates to no split")
+    split = parameters["column_split_v"][mode] * integrated_split_v(parameters, mode, scale) / nominal
+    return float(split) if np.ndim(split) == 0 else split
+
+
 def split_slope_v_per_s(parameters, mode, scale=1.0):
-    """Rate at which the split grows where the wordline starts to close."""
+    """Rate at which the split grows where the wordline starts to close, scaled as the split is."""
     events = parameters["timing"][mode]
     time_s = events["t_wl_fall_90_s"]
     _, trace = bitline_trace(parameters, mode, scale, stop_s=min(time_s, events["t_sae_50_s"]))
@@ -165,6 +174,7 @@ def split_slope_v_per_s(parameters, mode, scale=1.0):
     bitline = Bitline(parameters)
     rate = ((CellCurrent(parameters, scale)(parameters["vdd_v"], bitline_v) - bitline.passed_a(sense_v, bitline_v))
             / bitline.bitline_f(bitline_v))
+    rate = rate * parameters["column_split_v"][mode] / integrated_split_v(parameters, mode)
     return float(rate) if np.ndim(rate) == 0 else rate
 
 

@@ -10,7 +10,7 @@ import pytest
 from scipy import stats
 
 from model import bench, signal_flow, statistics
-from model.parameters import ParameterError, check, load
+from model.parameters import MODES, ParameterError, check, load
 
 VDD = 1.8
 CURRENT = 20e-6
@@ -40,7 +40,7 @@ def record(capacitance=CAPACITANCE, fast_sae=3e-9, cell_sigma=0.1, offset_mean=0
     conductance = 0.0 if isolation_ohm is None else 1 / isolation_ohm
     bitline = np.linspace(0.2, VDD, 9)
     generator = np.random.default_rng(3)
-    return {
+    figures = {
         "corner": "tt", "vdd_v": VDD, "temp_c": 25.0,
         "cell_wl_v": wordline.tolist(), "cell_bl_v": bitline.tolist(),
         "cell_current_a": [[CURRENT * level / VDD] * bitline.size for level in wordline],
@@ -62,6 +62,9 @@ def record(capacitance=CAPACITANCE, fast_sae=3e-9, cell_sigma=0.1, offset_mean=0
                       "t_pre_b_rise_50_s": 0.7e-9, "t_pre_b_fall_50_s": 4e-9},
         },
     }
+    # the column's own split equal to the integration, so that it scales by one
+    figures["column_split_v"] = {mode: signal_flow.integrated_split_v(figures, mode) for mode in MODES}
+    return figures
 
 
 # ------------------------------------------------------------------------------
@@ -87,6 +90,30 @@ def test_split_stops_at_sense_enable_inside_the_window():
 def test_split_scales_with_cell_current():
     parameters = check(record())
     assert signal_flow.split_v(parameters, "fast", 0.5) == pytest.approx(CURRENT * 0.5e-9 / CAPACITANCE, rel=1e-3)
+
+
+def test_column_split_sets_the_nominal_split():
+    figures = record()
+    figures["column_split_v"] = {"fast": 2 * CURRENT * 1e-9 / CAPACITANCE, "robust": CURRENT * 2e-9 / CAPACITANCE}
+    parameters = check(figures)
+    assert signal_flow.split_v(parameters, "fast") == pytest.approx(2 * CURRENT * 1e-9 / CAPACITANCE, rel=1e-3)
+    assert signal_flow.split_v(parameters, "fast", 0.5) == pytest.approx(CURRENT * 1e-9 / CAPACITANCE, rel=1e-3)
+    assert signal_flow.split_v(parameters, "robust") == pytest.approx(CURRENT * 2e-9 / CAPACITANCE, rel=1e-3)
+
+
+def test_missing_column_split_fails():
+    figures = record()
+    del figures["column_split_v"]["robust"]
+    with pytest.raises(ParameterError):
+        check(figures)
+    figures = record()
+    figures["column_split_v"]["fast"] = 0.0
+    with pytest.raises(ParameterError):
+        check(figures)
+    figures = record()
+    del figures["column_split_v"]
+    with pytest.raises(ParameterError):
+        check(figures)
 
 
 def test_sense_input_shares_the_charge_once_the_row_closes():

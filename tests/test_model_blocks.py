@@ -310,6 +310,67 @@ def test_timing_needs_sense_enable_in_a_read():
         blocks.timing_from(wave, VDD)
 
 
+def test_load_slice_leaves_out_the_bitcells():
+    flat = (".subckt column wl0 bl blb sae vdd vss\n"
+            "X0 x0_q wl0 bl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35\n"
+            "X1 xsense_tail sae vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
+            "C0 x0_q bl 0.1f\nC1 sae vdd 4f\n.ends column\n")
+    kept = blocks.load_slice(flat).splitlines()
+    assert kept[0].startswith(".subckt column_load wl0 bl blb sae vdd vss")
+    assert kept[1:] == ["X1 xsense_tail sae vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15", "C1 sae vdd 4f",
+                        ".ends column_load"]
+    nested = (ROOT / "cells" / "column.spice").read_text()
+    kept = blocks.load_slice(nested)
+    assert "bitcell" not in kept and "sense_amp" in kept and "precharge" in kept
+    with pytest.raises(BlockError):
+        blocks.load_slice(".subckt column bl blb\nX1 a b c d nfet\n.ends column\n")
+
+
+def column_read_wave(fast_split, robust_split):
+    """The column's bitlines part by the given splits, blb the low side in the fast read."""
+    wave = timing_wave()
+    time = wave["scale"]
+    wave["v(bl)"] = np.full(time.size, VDD)
+    wave["v(blb)"] = np.full(time.size, VDD)
+    for number, (name, _, _, we) in enumerate(blocks.CYCLES):
+        if we:
+            continue
+        start = blocks.FIRST_EDGE + number * blocks.PERIOD + 50e-12
+        sae = start + DELAYS[f"sae_{name}"]
+        low = "v(blb)" if name == "fast" else "v(bl)"
+        split = fast_split if name == "fast" else robust_split
+        # a ramp that reaches the split exactly at sae
+        ramp = np.clip((time - (sae - 0.5e-9)) / 0.5e-9, 0, None) * split
+        wave[low] -= np.where(time < start + blocks.HIGH, ramp, 0)
+    return wave
+
+
+def test_column_split_at_sense_enable():
+    splits = blocks.column_split_from(column_read_wave(0.15, 0.4), VDD)["column_split_v"]
+    assert splits["fast"] == pytest.approx(0.15, rel=0.02)
+    assert splits["robust"] == pytest.approx(0.4, rel=0.02)
+    splits = blocks.column_split_from(column_read_wave(0.4, 0.15), VDD)["column_split_v"]
+    assert splits["fast"] == pytest.approx(0.4, rel=0.02)
+    assert splits["robust"] == pytest.approx(0.15, rel=0.02)
+
+
+def test_column_split_needs_sense_enable_and_a_split():
+    wave = column_read_wave(0.15, 0.4)
+    wave["v(sae)"] = np.zeros(wave["scale"].size)
+    with pytest.raises(BlockError):
+        blocks.column_split_from(wave, VDD)
+    with pytest.raises(BlockError):
+        blocks.column_split_from(column_read_wave(0.0, 0.4), VDD)
+
+
+def test_replay_keeps_every_point():
+    time = grid(4e-9, 1e-12)
+    values = edge(time, 2e-9, 0, VDD)
+    points = np.array(blocks.replay(time, values).split(), dtype=float).reshape(-1, 2)
+    assert points[:, 0] == pytest.approx(time, rel=1e-5)
+    assert points[:, 1] == pytest.approx(values, abs=1e-5)
+
+
 # ------------------------------------------------------------------------------
 # Cells and spread
 # ------------------------------------------------------------------------------

@@ -21,9 +21,9 @@ Sense amplifier input offset of the column
 * ahead of sae, sae stays high for the high phase, and the bitlines return to
 * vdd as sae falls and stay there through the low phase. The first decision,
 * on a 100 mV split, sets the output latch to prev. The second takes the test
-* split vdiff about the read common mode vcm, and dout is read at the end of
-* its low phase, from the output latch.
-.param vdiff  = 0
+* split, the level of node vdiff, about the read common mode vcm, and dout is
+* read at the end of its low phase, from the output latch. The search sets
+* vdiff by alter, so that a new split needs no reload of the circuit.
 .param prev   = 0
 .param vcm    = {vdd - 0.05}
 .param vset   = {(2 * prev - 1) * 0.1}
@@ -51,15 +51,19 @@ Vdin  din   0 0
 * ------------------------------------------------------------------------------
 * Bitlines through 1 kOhm
 * ------------------------------------------------------------------------------
-* The bitline wiring is the drawn slice's own.
-Vbl   blsrc  0 pwl(0 {vdd} {split0} {vdd} {split0 + edge} {vcm + vset / 2}
-+                 {fall0} {vcm + vset / 2} {fall0 + edge} {vdd}
-+                 {split1} {vdd} {split1 + edge} {vcm + vdiff / 2}
-+                 {fall1} {vcm + vdiff / 2} {fall1 + edge} {vdd})
-Vblb  blbsrc 0 pwl(0 {vdd} {split0} {vdd} {split0 + edge} {vcm - vset / 2}
-+                 {fall0} {vcm - vset / 2} {fall0 + edge} {vdd}
-+                 {split1} {vdd} {split1 + edge} {vcm - vdiff / 2}
-+                 {fall1} {vcm - vdiff / 2} {fall1 + edge} {vdd})
+* The bitline wiring is the drawn slice's own. Each bitline source is its
+* common-mode path plus half the test split inside the second decision's
+* window.
+Vvdiff vdiff 0 0
+Vcmbl  blcm  0 pwl(0 {vdd} {split0} {vdd} {split0 + edge} {vcm + vset / 2}
++                  {fall0} {vcm + vset / 2} {fall0 + edge} {vdd}
++                  {split1} {vdd} {split1 + edge} {vcm} {fall1} {vcm} {fall1 + edge} {vdd})
+Vcmblb blbcm 0 pwl(0 {vdd} {split0} {vdd} {split0 + edge} {vcm - vset / 2}
++                  {fall0} {vcm - vset / 2} {fall0 + edge} {vdd}
++                  {split1} {vdd} {split1 + edge} {vcm} {fall1} {vcm} {fall1 + edge} {vdd})
+Vwin   win   0 pwl(0 0 {split1} 0 {split1 + edge} 1 {fall1} 1 {fall1 + edge} 0)
+Bbl    blsrc  0 v = v(blcm) + 0.5 * v(vdiff) * v(win)
+Bblb   blbsrc 0 v = v(blbcm) - 0.5 * v(vdiff) * v(win)
 Rbl   blsrc  bl  1k
 Rblb  blbsrc blb 1k
 

@@ -1,9 +1,11 @@
 * ==============================================================================
 * offset_search.spice    bisection for the sense threshold
 * ==============================================================================
-* The including deck defines the parameters vdiff (bl minus blb, volts) and
-* prev (state held in the output latch before the decision), the nodes dout
-* and vdd, and a .tran that ends where dout is read.
+* The including deck defines the parameter prev (state held in the output
+* latch before the decision), a voltage source vvdiff whose node vdiff sets
+* the test split (bl minus blb, volts), the nodes dout and vdd, and a .tran
+* that ends where dout is read. The split is set by alter, which needs no
+* reset: only the change of prev reloads the circuit.
 
 .control
 set num_threads=1
@@ -13,7 +15,10 @@ set num_threads=1
 * ------------------------------------------------------------------------------
 * The search opens in a window about zero, and the second state in a narrow
 * window about the first threshold, since the two differ by the hysteresis
-* alone. A window end that decides the wrong way moves out to the range.
+* alone. The bisection takes the midpoints only. A window end is simulated
+* only while no decision has shown its side of the bracket, that is when the
+* threshold lies within one resolution of it or beyond, and an end that then
+* decides the wrong way moves out to the range.
 let range      = 0.05
 let window     = 0.0128
 let narrow     = 0.0016
@@ -27,6 +32,7 @@ let failed     = 0
 * ------------------------------------------------------------------------------
 while state < 2
   alterparam prev = $&state
+  reset
   if state = 0
     let lo = 0 - window
     let hi = window
@@ -34,31 +40,35 @@ while state < 2
     let lo = found[0] - narrow
     let hi = found[0] + narrow
   end
+  * an end is shown once a decision at it went its own way
   let upper = 0
   let lower = 0
   let runs  = 0
 
   while runs < 40
 
-    * upper end, lower end, then halve
-    if upper = 0
-      let vtest = hi
+    * midpoint, then the ends that no decision has shown
+    let atend = 0
+    if hi - lo > resolution + 1e-9
+      let vtest = (lo + hi) / 2
     else
-      if lower = 0
-        let vtest = lo
+      if upper = 0
+        let vtest = hi
+        let atend = 1
       else
-        if hi - lo < resolution + 1e-9
+        if lower = 0
+          let vtest = lo
+          let atend = 1
+        else
           break
         end
-        let vtest = (lo + hi) / 2
       end
     end
 
     * one decision
     * A level of -1 stays when dout was not simulated.
     let level = -1
-    alterparam vdiff = $&vtest
-    reset
+    alter vvdiff dc = $&vtest
     run
     let level = v(dout)[length(time) - 1] / v(vdd)[length(time) - 1]
     set level = "$&level"
@@ -74,30 +84,39 @@ while state < 2
     * A level between the rails inside the search only means the threshold
     * lies within microvolts of vtest, so either side is right. At a window
     * end it means the comparator does not work, so the search stops.
-    if (upper = 0 or lower = 0) and level > 0.1 and level < 0.9
+    if atend = 1 and level > 0.1 and level < 0.9
       echo offset search: no clean decision at vdiff = $&vtest, dout at $&level of vdd
       let failed = 1
       break
     end
 
-    * An end that decides the wrong way becomes the other side of the
-    * bracket and the end moves out to the range. At the range the bench
-    * fails instead of clipping.
-    if upper = 0
+    * A midpoint narrows the bracket and shows the side it decided. An end
+    * that decides the wrong way becomes the other side of the bracket and
+    * the end moves out to the range. At the range the bench fails instead
+    * of clipping.
+    if atend = 0
       if level > 0.5
+        let hi    = vtest
         let upper = 1
       else
-        if hi > range - 1e-9
-          echo offset search: threshold above +$&range V
-          let failed = 1
-          break
-        end
-        let lo    = hi
+        let lo    = vtest
         let lower = 1
-        let hi    = range
       end
     else
-      if lower = 0
+      if upper = 0
+        if level > 0.5
+          let upper = 1
+        else
+          if hi > range - 1e-9
+            echo offset search: threshold above +$&range V
+            let failed = 1
+            break
+          end
+          let lo    = hi
+          let lower = 1
+          let hi    = range
+        end
+      else
         if level < 0.5
           let lower = 1
         else
@@ -106,14 +125,9 @@ while state < 2
             let failed = 1
             break
           end
-          let hi = lo
-          let lo = 0 - range
-        end
-      else
-        if level > 0.5
-          let hi = vtest
-        else
-          let lo = vtest
+          let hi    = lo
+          let upper = 1
+          let lo    = 0 - range
         end
       end
     end

@@ -62,6 +62,14 @@ def test_offset_beyond_first_window(tmp_path, off0, off1):
     assert figures["offset_prev1_mv"] == pytest.approx(off1, abs=0.1)
 
 
+@pytest.mark.parametrize("off0", [12.75, -12.75])
+def test_offset_at_a_window_end(tmp_path, off0):
+    # no midpoint decides the end's way, so the end itself is simulated
+    code, figures = run_search(tmp_path, f"{off0}m")
+    assert code == 0
+    assert figures["offset_prev0_mv"] == pytest.approx(off0, abs=0.06)
+
+
 def test_resolution(tmp_path):
     code, figures = run_search(tmp_path, "1.234m", "-0.987m")
     assert code == 0

@@ -4,7 +4,6 @@ Behavioural comparator around the offset search
 * ==============================================================================
 
 .param vdd   = 1.8
-.param vdiff = 0
 .param prev  = 0
 .param off0  = 3m
 .param off1  = 3m
@@ -12,9 +11,11 @@ Behavioural comparator around the offset search
 
 Vdd  vdd 0 {vdd}
 
-* bitlines through 1 kOhm
-Vbl  blsrc  0 pwl(0 {vdd} 0.3n {vdd} 0.4n {vcm + vdiff / 2})
-Vblb blbsrc 0 pwl(0 {vdd} 0.3n {vdd} 0.4n {vcm - vdiff / 2})
+* bitlines through 1 kOhm, the test split set by the search on node vdiff
+Vvdiff vdiff  0 0
+Vstep  step   0 pwl(0 0 0.3n 0 0.4n 1)
+Bbl    blsrc  0 v = {vdd} + (v(step) * ({vcm - vdd} + 0.5 * v(vdiff)))
+Bblb   blbsrc 0 v = {vdd} + (v(step) * ({vcm - vdd} - 0.5 * v(vdiff)))
 Rbl  blsrc  bl  1k
 Rblb blbsrc blb 1k
 Cbl  bl  0 40f

@@ -10,8 +10,9 @@ Two reads of the preset macro, transistor reference of the model
 * ------------------------------------------------------------------------------
 * Supplies and clock
 * ------------------------------------------------------------------------------
-.param period = 10n
-.param high   = 5n
+* the macro's stated minimum clock, as in the read bench
+.param period = 6n
+.param high   = 3.2n
 Vmacro vmacro 0 {vdd}
 Vbench vbench 0 {vdd}
 Vclock clock_source 0 PULSE(0 {vdd} 5n 100p 100p {high - 100p} {period})

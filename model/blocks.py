@@ -74,8 +74,9 @@ NOISE_LOW             = 1e3
 NOISE_START           = 1e3
 NOISE_STOP            = 1e11
 
-PERIOD                = 10e-9
-HIGH                  = 5e-9
+# the macro's stated minimum clock, as in the read bench and the reference
+PERIOD                = 6e-9
+HIGH                  = 3.2e-9
 FIRST_EDGE            = 2e-9
 EDGE                  = 100e-12
 ADDRESS_WINDOW        = 2e-9

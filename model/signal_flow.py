@@ -224,7 +224,7 @@ class Macro:
     WORDS = 16
     BITS = 16
 
-    def __init__(self, parameters, period_s=10e-9):
+    def __init__(self, parameters, period_s=6e-9):
         self.parameters = parameters
         self.period_s = period_s
         self.words = [None] * self.WORDS

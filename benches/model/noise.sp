@@ -43,7 +43,7 @@ let oa_v = v(@OA@)
 let ob_v = v(@OB@)
 let inp_v = v(@INP@)
 wrdata noise_op.data oa_v ob_v inp_v
-noise v(@OA@, @OB@) vd dec 20 @F_START@ @F_STOP@
+noise v(@OA@, @OB@) vd dec 10 @F_START@ @F_STOP@
 setplot noise1
 wrdata noise.data inoise_spectrum onoise_spectrum
 quit 0

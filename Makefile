@@ -61,7 +61,7 @@ CHARACTERISATION = build/characterisation
 
 # the read bench at ss_cold with a shorter high or low phase than the
 # stated minimum; a run that reads wrong still records its figures
-CLOCK_LIMITS = ss_cold_high_2p0,ss_cold_high_2p4,ss_cold_low_1p8,ss_cold_low_2p2
+CLOCK_LIMITS = ss_cold_high_2p4,ss_cold_high_2p7,ss_cold_low_1p8,ss_cold_low_2p2
 
 clock-limits: $(COSIM_LIBRARY) layout
 	-signoff sim benches/clock_limits.toml read --corner $(CLOCK_LIMITS) -j $(CORES) \

@@ -128,9 +128,16 @@ discharges one bitline of each column. The tap selected by ``speed`` raises
 decide and set their output latches, which hold ``q`` through precharge,
 writes and idle cycles. In a write the write drivers pull one bitline of each
 column low, ``sae`` stays low and the row stays open until the falling edge.
-At the falling edge ``pre_n`` and ``wl_en`` fall, precharge restores the
-bitlines and both replica segments once ``rwl`` and the write enable are low,
-and ``sae`` falls.
+At the falling edge ``pre_n`` and ``wl_en`` fall, ``sae`` falls with the
+row window, and precharge restores the bitlines and both replica segments
+once ``rwl`` and the write enable are low. The control gates ``sae`` with the
+window itself (a NOR of the tap select, ``we`` and the inverted window), so
+the amplifiers reset at the start of the low phase and their inputs have
+followed the bitlines back to the supply before the next read opens its row.
+Held until the replica had precharged, as in the first three releases,
+``sae`` fell about 2 ns after the window at ss_cold, and a fast read right
+after a robust read of the complement returned the previous word at a 6 ns
+cycle (Design failures, section 13).
 
 The waveform below shows a read followed by a write.
 
@@ -245,13 +252,57 @@ The robust split is 2.1 to 4.1 times the fast split, and robust access is
 4. Clock
 ========
 
-The minimum clock high phase is 3.0 ns, set at ss_cold. At 2.4 ns the falling
-edge closed ``rwl`` before segment B tripped, no robust ``sae`` fired, and the
-outputs kept the previous word. A read at a 3.0 ns high phase in a 10 ns
-cycle (run H) read every bit right, with a split of 194 mV fast and 1191 mV
-robust and access of 3.66 ns and 3.92 ns. That run came before segment B's
-wordline load was corrected (Design failures, section 10.5), which shortened
-robust reads.
+The stated minimum clock, measured at ss_cold, is a 3.2 ns high phase, a
+2.8 ns low phase and a 6.0 ns period, their sum. Every figure of this
+datasheet that comes from a macro bench holds at that clock at every corner:
+the ``read``, ``patterns`` and ``corners`` benches run at it (run S), the
+``read`` program including a fast read right after a robust read of the
+complement and reads right after a write of another row.
+
+Shorter phases were tried at ss_cold with the ``read`` bench (run L,
+``make clock-limits``), each with the other phase at its minimum.
+
+.. list-table::
+   :header-rows: 1
+
+   * - High (ns)
+     - Low (ns)
+     - Bits wrong
+     - Split fast (mV)
+     - Split robust (mV)
+     - Access fast (ns)
+   * - 2.7
+     - 2.8
+     - 0 of 224
+     - 173
+     - 784
+     - not kept
+   * - 2.4
+     - 2.8
+     - 0 of 224
+     - 173
+     - 786
+     - 3.14
+   * - 3.2
+     - 2.2
+     - 0 of 224
+     - 120
+     - 740
+     - 3.45
+   * - 3.2
+     - 1.8
+     - 139 of 224
+     - -8.7
+     - 533
+     - no value
+
+A 2.4 ns high phase still read every bit right with the same splits, so the
+stated high phase keeps at least 0.8 ns of margin at ss_cold. A shorter low phase leaves the bitlines and the amplifiers'
+inputs short of the supply when the next row opens. At 2.2 ns the least fast
+split fell from 174 to 120 mV (a read right after a write), and at 1.8 ns
+fast reads returned wrong words. The 2.8 ns low phase keeps 0.6 ns of margin
+over the last clean run. The run at 2.7 ns high came from an earlier
+``make clock-limits`` on the same circuits, whose access figure was not kept.
 
 The benches use the clock periods below.
 
@@ -263,54 +314,99 @@ The benches use the clock periods below.
      - High phase (ns)
      - Use
    * - ``read``
-     - 10
-     - 5.0
+     - 6
+     - 3.2
      - Split, access and energy
    * - ``patterns``, ``corners``
      - 6
      - 3.2
      - Function, bits read wrong
-   * - ``high_phase``
+   * - ``model`` (reference reads and timing deck)
+     - 6
+     - 3.2
+     - Model against the transistors
+   * - ``hold``
+     - 40 us
+     - 20 us
+     - ``sae`` pulses in a long high phase
+   * - ``power_up``
      - 10
-     - 3.0
-     - Minimum high phase
-
-No minimum period is stated. After a read the sense amplifier's reset leaves
-the bitlines up to 0.22 V apart, and a 2.6 ns low phase does not equalize
-them at ss_cold, so the split and access figures hold at the 10 ns cycle.
+     - 5.0
+     - First access after the supply ramp
 
 5. Energy by block
 ==================
 
-The energy of each block in a fast read at tt is given below (run E). Each
-block has its own supply in this deck, so the column is simulated as its
-schematic with the drawn slice's wiring added as loads on the nets between
-blocks. The wiring inside each amplifier (about 10 fF on each latch node and
-7 fF on each input pair drain) is not in this deck. Its total is 3.1 pJ below
-the 11.69 pJ of the ``read`` bench with extracted slices, and the ``read``
-bench's figure is the one held to the specification.
+The energy of each block in a fast read at tt is given below (run E, the
+``energy`` bench). The bench runs the ``read`` bench's own deck, with sixteen
+extracted slices in the macro, the same cycle and the same fast reads, and
+gives each block its own supply: inside each slice the amplifier, precharge,
+write driver and bitcells have their own supply pins in the extracted
+netlist, so the drawn wiring of each block is in its figure. The blocks add
+up to 6.878 pJ, the ``read`` bench's figure at tt (6.8776 pJ, run S), within
+0.01 %. The specification's row is 6 pJ, and it is missed (section 11).
 
 .. list-table::
    :header-rows: 1
 
    * - Block
      - Energy (pJ)
-   * - Sense amplifiers, 16
-     - 4.420
+   * - Sense amplifiers, 16, with their drawn wiring
+     - 3.885
    * - Control, including the ``sae`` driver
-     - 3.133
+     - 1.900
    * - Decoder and wordlines
-     - 0.437
+     - 0.436
    * - Bitline precharge
-     - 0.267
+     - 0.344
    * - Replica
      - 0.225
    * - Write drivers
-     - 0.073
+     - 0.087
    * - Bitcells
-     - 0.0002
+     - 0.000
    * - Total
-     - 8.555
+     - 6.878
+
+The extracted capacitance of each clocked net of the amplifier and of the
+slice's ``sae`` line is listed below, from the slice's extraction
+(``signoff extract signoff/column.toml column`` and
+``python3 -m measure.capacitance``), as the sum of the wiring capacitors on
+the net. Device capacitance is not in these figures. The first drawing had
+21.6 fF on ``sae``, about 10 fF on each latch node and 7 to 8 fF on each input
+pair drain and input.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Role
+     - Wiring (fF)
+   * - ``sae``
+     - sense enable, one slice's share of the line
+     - 3.82
+   * - ``tail``
+     - tail of the input pair
+     - 1.00
+   * - ``xa``, ``xb``
+     - input pair drains
+     - 2.57, 2.60
+   * - ``oa``, ``ob``
+     - latch nodes
+     - 3.69, 3.72
+   * - ``inp``, ``inn``
+     - inputs behind the isolation
+     - 2.20, 2.22
+   * - ``iso``, ``iso_n``
+     - isolation control
+     - 4.22, 0.94
+   * - ``sa``, ``sb``
+     - latch node buffers
+     - 1.22, 1.67
+
+The ``sae`` driver in the control is two inverters, the first of a 2 um nfet
+and a 4 um pfet and the second of an 8 um nfet and a 16 um pfet, for the
+sixteen slices' gates and their 61 fF of drawn line.
 
 6. Area
 =======
@@ -323,10 +419,11 @@ precharge, write driver and sense amplifier.
 The drawn figures and the estimates for the undrawn blocks are listed below.
 The slices abut at a 4.16 um pitch, and shapes on the shared edges reach
 0.185 um past it on each side. The estimates scale the slice's own density
-(472.7 um2 of pitch area for 146 devices and 118.7 um of device width) by each
-block's device count and by its total width, and take the larger. The
+(324.2 um2 of pitch area for 145 devices and 107.67 um of device width) by
+each block's device count and by its total width, and take the larger. The
 sequencer's figure is the fixed die of its flow, which is sized for its 49
-pins and not for its 26 flip-flops.
+pins and not for its 26 flip-flops. The redraw of the sense amplifier in
+2 x 2 quads shortened the slice from 113.62 to 77.94 um.
 
 .. list-table::
    :header-rows: 1
@@ -338,34 +435,34 @@ pins and not for its 26 flip-flops.
      - Area (um2)
      - Basis
    * - Column slice
-     - 146
-     - 118.7
-     - 4.53 x 113.62
-     - 514.7
+     - 145
+     - 107.67
+     - 4.53 x 77.94
+     - 353.1
      - drawn
    * - Array, 16 slices
-     - 2,336
-     - 1,898.7
-     - 66.93 x 113.62
-     - 7,605
+     - 2,320
+     - 1,722.7
+     - 66.93 x 77.94
+     - 5,216
      - drawn slice, abutted
    * - Decoder
      - 208
      - 337.5
      -
-     - 1,340
+     - 1,016
      - estimate, by width
    * - Control
-     - 70
-     - 170.5
+     - 72
+     - 150.1
      -
-     - 680
+     - 452
      - estimate, by width
    * - Replica
      - 95
      - 56.5
      -
-     - 310
+     - 212
      - estimate, by count
    * - Sequencer
      - 26 flip-flops
@@ -377,7 +474,7 @@ pins and not for its 26 flip-flops.
      -
      -
      -
-     - 14,835
+     - 11,796
      - estimate, no routing between blocks
 
 7. Figures and their sources

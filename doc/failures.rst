@@ -670,3 +670,43 @@ while the other blocks stay at their floors, although the offset leaves
 room (3.38 mV pooled at ff_hot against the target of 5.0 mV, with an input
 pair sigma of 2.80 mV from the kit's mismatch model). The row is listed as
 unmet with its best figure, 6.88 pJ.
+
+16. Model on the redrawn slice
+==============================
+
+16.1 Lumped loads on the timing deck
+   After the redraw, the model's split parted from the macro's by 28 % at
+   ss_cold (``signoff sim`` of the ``model`` bench). The timing deck put the
+   sixteen slices' ``sae``, ``pre_b`` and ``wr_en`` loads on each net as one
+   capacitor. On the redrawn slice most of the ``sae`` load is gates that
+   switch with the amplifier, and the lumped charge put ``sae`` 4 ps late and
+   the row 6 ps early at ss_cold, which moved the fast split by about 30 mV.
+   Fix: the timing deck drives sixteen extracted slices without their
+   bitcells (``column_load``) on those nets. With whole slices its events
+   agreed with the macro's within 1 to 2 ps, and the deck took 167
+   CPU-seconds a corner; without the bitcells it took 46 CPU-seconds and the
+   split error at ss_cold moved from 3.4 to 3.9 %.
+
+16.2 Integration of the DC cell current
+   With the edges right, the model's split still lay 9 to 11 % above the
+   macro's in both modes at ss_cold, while one extracted slice read on the
+   timing deck's own rows and ``sae`` gave 170.4 mV against the macro's
+   171.0 mV. The model integrates the cell's DC read current into the
+   bitline; in a fast read ``sae`` rises before the row peaks, and the access
+   device's channel charge and the charging of the cell's low node, which
+   no DC table holds, take a tenth of the bitline's discharge. Fix: the
+   model takes the split of one extracted slice read on the timing deck's
+   rows, ``pre_b`` and ``sae`` as its nominal figure, and scales it with the
+   cell current by its integration for the statistics. Model against
+   macro at ss_cold: fast 176.4 against 171.0 mV, robust 833.1 against
+   802.0 mV, 3.9 %. The planted short access device still parts the two
+   splits (51 % at ss_cold), through the schematic cells that load the
+   timing deck's rows.
+
+16.3 Offset deck at a 4.2 ns period
+   The CI run of commit ``250e3bc`` stopped in the model's nominal offset
+   deck at ss_cold (ngspice exit 1): with 2.3 ns between ``sae`` pulses
+   the nominal slice kept its previous decision for splits up to 37 mV,
+   because ``xa`` and ``xb`` recharge slowly through the cross-coupled nfets
+   since attempt a of section 15. Fix: decisions 6 ns apart with ``sae``
+   high for 1.4 ns, as in the ``offset`` bench.

@@ -158,7 +158,8 @@ plots: $(READ_RUN)/spec/read/ss_cold/read.data $(SNM_RUN)/spec/snm/sf_hot/butter
 	python3 scripts/plot_datasheet.py butterfly $(SNM_RUN)/spec/snm/sf_hot --out doc/read_butterfly.png \
 		--title "Read butterfly, schematic bitcell, sf_hot (1.62 V, 105 C), nominal"
 	python3 scripts/plot_datasheet.py offset $(CHARACTERISATION)/offset_tt_seed7 \
-		$(CHARACTERISATION)/offset_ss_cold_seed7 $(CHARACTERISATION)/offset_ff_hot_seed7 \
+		$(CHARACTERISATION)/offset_ss_cold_seed7 $(CHARACTERISATION)/offset_sf_hot_seed7 \
+		$(CHARACTERISATION)/offset_fs_hot_seed7 $(CHARACTERISATION)/offset_ff_hot_seed7 \
 		--out doc/offset_histogram.png --title "Sense offset, extracted slice, 300 samples, seed 7"
 	python3 scripts/plot_datasheet.py model $(MODEL_RUN) --out doc/model_corners.png \
 		--title "Model against transistors"

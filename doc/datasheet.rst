@@ -186,7 +186,10 @@ both data values, reads right after a write included. Energy is the charge
 drawn from the macro's own supply over one cycle, times the supply, averaged
 over the fast reads. In the benches each ``q`` drives a kit buffer and
 10 fF of wire. The figures at each corner are listed below, all with sixteen
-extracted slices in the macro and a 10 ns cycle.
+extracted slices in the macro and the stated minimum clock, 3.2 ns high in a
+6 ns cycle (run S). The last column is the least split of the fast reads
+that follow a robust read of the complement, which is in the least fast split
+too.
 
 .. list-table::
    :header-rows: 1
@@ -199,55 +202,60 @@ extracted slices in the macro and a 10 ns cycle.
      - Access fast (ns)
      - Access robust (ns)
      - Energy fast (pJ)
-     - Run
+     - Fast after robust (mV)
    * - tt
      - 1.80
      - 25
-     - 221
-     - 620
-     - 2.48
-     - 2.57
-     - 11.69
-     - S
+     - 222
+     - 698
+     - 2.16
+     - 2.25
+     - 6.88
+     - 224
    * - ss_cold
      - 1.62
      - -40
-     - 197
-     - 815
-     - 3.65
-     - 3.81
-     - 9.23
-     - S, energy R
+     - 174
+     - 781
+     - 3.14
+     - 3.27
+     - 5.22
+     - 176
    * - sf_hot
      - 1.62
      - 105
-     - 196
-     - 560
-     - 3.12
-     - 3.22
-     - 9.39
-     - S, energy R
+     - 184
+     - 611
+     - 2.74
+     - 2.83
+     - 5.62
+     - 184
    * - fs_hot
      - 1.62
      - 105
-     - 196
-     - 421
-     - 3.20
-     - 3.30
-     - 9.99
-     - S, energy R
+     - 180
+     - 480
+     - 2.78
+     - 2.87
+     - 5.90
+     - 184
    * - ff_hot
      - 1.98
      - 105
-     - 247
-     - 595
-     - 1.96
-     - 2.04
-     - 15.22
-     - S, energy R
+     - 242
+     - 691
+     - 1.73
+     - 1.80
+     - 9.45
+     - 257
 
-The robust split is 2.1 to 4.1 times the fast split, and robust access is
-0.08 to 0.16 ns longer than fast access. Robust-mode energy is not measured.
+Every read in the ``read`` bench was right at every corner: 192 bits and 32
+bits of the skewed reads each. The robust split is 2.7 to 4.5 times the fast
+split, and robust access is 0.07 to 0.13 ns longer than fast access.
+Robust-mode energy is not measured. At every corner but sf_hot the least
+fast split is a read right after a write of another row with the opposite
+word (``split_fast_after_write_mv``); at sf_hot it is the fast read right
+after the robust read of the complement.
 
 4. Clock
 ========
@@ -762,58 +770,49 @@ is plotted below with the largest square of each lobe.
 =====================
 
 The specification asks that the sense amplifier decide every read with at
-least eight sigma of its own offset. The margin below is the fast split, less
-the systematic offset, in sigmas of the offset. The transistor column takes
-the least fast split of the ``read`` bench (run S) over the 300-sample sigma
-of the extracted slice (run M) where that run exists, and over the 30-sample
-sigma of the model bench's own extracted-slice samples at the corner
-otherwise. The model column is the model bench's ``margin_fast_sigma`` (run S),
-from the model's split and its 30 offset samples at the corner.
+least eight sigma of its own offset. The margin below is the least fast split
+of the ``read`` bench (run S), less the larger systematic offset of the
+slice with no mismatch (``offset`` bench, run S), in sigmas of the pooled
+offset of two 300-sample draws, seeds 7 and 2027, of the extracted slice at
+the corner (run M).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Split fast (mV)
-     - Offset sigma (mV)
-     - Sigma source
-     - Margin, transistors (sigma)
-     - Margin, model (sigma)
+     - Systematic offset (mV)
+     - Pooled sigma (mV)
+     - Margin (sigma)
    * - tt
-     - 221
-     - 3.65
-     - M, 300 samples
-     - 60
-     - 50.5
+     - 222
+     - 0.15
+     - 3.32
+     - 67
    * - ss_cold
-     - 197
-     - 3.11
-     - M, 300 samples
-     - 63
-     - 56.7
+     - 174
+     - 0.30
+     - 3.58
+     - 48
    * - sf_hot
-     - 196
-     - 4.57
-     - model bench, 30 samples
-     - 43
-     - 42.8
+     - 184
+     - 0.45
+     - 3.56
+     - 51
    * - fs_hot
-     - 196
-     - 4.90
-     - model bench, 30 samples
-     - 40
-     - 40.0
+     - 180
+     - 0.15
+     - 3.90
+     - 46
    * - ff_hot
-     - 247
-     - 4.19
-     - M, 300 samples
-     - 59
-     - 51.4
+     - 242
+     - 0.25
+     - 3.39
+     - 71
 
-Every corner holds at least 40 sigma, five times the specification's eight.
-The systematic offset is within 0.55 mV at every corner (rows
-``offset_systematic_prev0`` and ``offset_systematic_prev1``), so it moves no
-margin by more than 0.2 sigma.
+Every corner holds at least 46 sigma, almost six times the specification's
+eight, and the least is at fs_hot, where the sigma is largest. The model's
+own figure, ``margin_fast_sigma``, is in section 10.
 
 
 9. Corner crossings
@@ -905,7 +904,16 @@ Every parameter comes from block decks that the ``model`` bench runs at the
 corner through the sign-off's header and netlist: the bitcell schematic for the
 read current, the extracted slice for the bitline, sense input, wordline and
 ``sae`` loads, the offset samples and the noise, and the control, replica and
-decoder schematics for the timing. The bench then simulates one fast and one
+decoder schematics for the timing. The timing deck drives its selected rows'
+schematic cells and sixteen extracted slices without their bitcells on
+``sae``, ``pre_b`` and ``wr_en``, at the stated minimum clock. The DC cell
+current integrated into the bitline reads 9 to 11 % more split than the
+drawn slice, because in a fast read ``sae`` rises before the row peaks and the
+access device's channel charge, which no DC table holds, takes part of the
+discharge. The model therefore takes as its nominal split that of one
+extracted slice read on the timing deck's own rows, ``pre_b`` and ``sae``, and
+scales it with the cell current by its integration for the statistics
+(Design failures, section 16). The bench then simulates one fast and one
 robust read of the macro with sixteen extracted slices as its reference. The
 figures at each corner are listed below (run S).
 

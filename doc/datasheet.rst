@@ -915,7 +915,8 @@ extracted slice read on the timing deck's own rows, ``pre_b`` and ``sae``, and
 scales it with the cell current by its integration for the statistics
 (Design failures, section 16). The bench then simulates one fast and one
 robust read of the macro with sixteen extracted slices as its reference. The
-figures at each corner are listed below (run S).
+figures at each corner are listed below (run D: ``signoff sim`` of the
+``model`` bench at each corner on the circuits and decks of run S).
 
 .. list-table::
    :header-rows: 1
@@ -928,47 +929,49 @@ figures at each corner are listed below (run S).
      - Fast read failure, model
      - Noise estimate (mV)
    * - tt
-     - 221 / 227
-     - 637 / 605
-     - 5.3
-     - 2.51
-     - 2e-124
-     - 1.29
+     - 214 / 215
+     - 711 / 690
+     - 3.0
+     - 2.11
+     - 1e-71
+     - 5.70
    * - ss_cold
-     - 201 / 199
-     - 857 / 800
-     - 7.1
-     - 3.72
-     - 4e-54
-     - 2.95
+     - 176 / 171
+     - 819 / 788
+     - 4.0
+     - 3.08
+     - 2e-29
+     - 4.79
    * - sf_hot
-     - 196 / 201
-     - 579 / 555
-     - 4.4
-     - 3.14
-     - 6e-85
-     - 3.45
-   * - fs_hot
-     - 197 / 201
-     - 446 / 418
-     - 6.6
-     - 3.22
-     - 7e-89
+     - 183 / 180
+     - 631 / 621
+     - 1.7
      - 2.65
+     - 6e-50
+     - 6.72
+   * - fs_hot
+     - 177 / 174
+     - 486 / 473
+     - 2.7
+     - 2.71
+     - 3e-53
+     - 6.31
    * - ff_hot
-     - 251 / 256
-     - 618 / 594
-     - 4.1
-     - 1.99
-     - 1e-175
-     - 1.41
+     - 251 / 254
+     - 699 / 691
+     - 1.2
+     - 1.70
+     - 2e-127
+     - 5.67
 
-The split error is the worse mode's and meets the 10 % row at every corner.
-The robust split is 4 to 7 % high because the macro's amplifier still holds
-the previous read's state in the reference's second read, which the model does
-not carry. The fast read-failure probability is at most 4e-54 per bit read,
-set at ss_cold by the tail of the fitted cell current, against the stretch
-row's 1e-9. It rests on the normal fit far beyond the sampled range.
+The split error is the worse mode's and meets the 10 % row at every corner,
+at most 4.0 % (ss_cold, robust). The fast read-failure probability is at most
+2e-29 per bit read, at ss_cold, against the stretch row's 1e-9. It rests on
+the normal fits far beyond the sampled range. The noise estimate rose from
+1.3 to 3.5 mV in the third release to 4.8 to 6.7 mV with the redrawn
+amplifier's smaller input pair, and it is an estimate. The planted short
+access device parts the model's split from the macro's by 51 % at ss_cold
+(``signoff sim`` of the ``model`` bench on a copy with the fault's patch).
 
 .. image:: model_corners.png
 
@@ -986,24 +989,26 @@ OPEN.
    * - Item
      - State
    * - Read energy
-     - 11.69 pJ at tt against 6 pJ with extracted slices, and 7.075 pJ on
-       the schematic after three recorded attempts (Design failures,
-       sections 5.2 and 9). The amplifiers take 278 fJ each with the offset
-       kept, and the slice's wiring adds the rest.
+     - 6.88 pJ at tt against 6 pJ with sixteen extracted slices (run S).
+       The redraw of the sense amplifier took it from 11.69 to 8.27 pJ, and
+       three recorded attempts at the amplifier's own energy to 6.88 pJ
+       (Design failures, section 15). The amplifiers take 243 fJ a decision,
+       and their parts other than the input pair take at least 191 fJ of the
+       188 fJ that 6 pJ leaves them beside the other blocks at their floors.
    * - Power-up
      - The first write and read after a 1 us supply ramp are right at
-       ss_cold and ff_hot, but ``rwl_b`` reaches 45.5 % of the supply at
-       ss_cold and ``sae`` 30.0 % at ff_hot against 10 %. The lines float at
-       a share of the supply set by their capacitance until about 0.6 V, and
-       the slice couples ``sae`` mostly to vdd (Design failures, section 11).
+       ss_cold and ff_hot, but ``rwl_b`` reaches 42.5 % of the supply at
+       ss_cold and ``sae`` 27.7 % at ff_hot against 10 %. The lines float at
+       a share of the supply set by their capacitance until about 0.6 V
+       (Design failures, section 11).
    * - Planted replica fault
      - The fault that lets the replica tap close ``rwl`` is not caught,
        since segment B's wordline carries 1.2 fF in place of a whole row's
        20 fF (Design failures, section 10.5).
-   * - Bitline recovery
-     - No row covers a cycle shorter than 10 ns (section 4).
    * - March self-test, multiplexed bank
      - Placed in a later release by the specification, not built.
+   * - CI run time
+     - {{CI_PENDING}}
    * - Sign-off labels
      - The sign-off's table labels the models configuration's rows
        "schematic" although the column is extracted. A macro run on the

@@ -146,14 +146,15 @@ the fix that the design carries and the test or run that covers it.
        less at every corner.
      - ``offset`` bench with 300 samples at tt, ss_cold and ff_hot, outside
        CI (``make offset-mismatch``), on the schematic and on the extracted
-       slice.
+       slice; since the fourth release two draws at all five corners (R4-3).
    * - R3-3
      - A high phase shorter than ``wl_en`` to ``sae`` fires no ``sae``, and the
        outputs keep the previous word.
      - minor
      - The minimum high phase is stated with the timing.
-     - One read at that high phase at ss_cold, outside CI
-       (``make high-phase``).
+     - Reads at and below that high phase at ss_cold, outside CI
+       (``make clock-limits``, which replaced ``make high-phase`` in the
+       fourth release).
    * - R3-4
      - The wire estimates assumed a 1.9 um pitch that the cell and the
        2 um sense fingers do not fit.
@@ -202,13 +203,15 @@ the fix that the design carries and the test or run that covers it.
      - serious
      - The design's sigma is the pooled figure of two draws.
      - ``make offset-mismatch``: seeds 7 and 2027, 300 samples each, at all
-       five corners on the extracted slice, pooled.
+       five corners on the extracted slice, pooled (at most 3.90 mV, at
+       fs_hot).
    * - R4-4
      - The fast split moved with the simulator's step control.
      - minor
      - Split and access figures are held to a run with tight settings.
      - ``make read-tight``: the ``read`` bench at ss_cold against a run with
-       ``reltol=1e-4`` and a 20 ps step limit, within 5 %.
+       ``reltol=1e-4`` and a 20 ps step limit, within 5 % (2.8 % on the fast
+       split, 0.7 % on the robust split, 0.3 % on access).
    * - R4-5
      - The least fast split was in a read of another row right after a
        write, which the ``read`` program did not hold.

@@ -710,3 +710,37 @@ unmet with its best figure, 6.88 pJ.
    because ``xa`` and ``xb`` recharge slowly through the cross-coupled nfets
    since attempt a of section 15. Fix: decisions 6 ns apart with ``sae``
    high for 1.4 ns, as in the ``offset`` bench.
+
+17. Cost of the sign-off
+========================
+
+17.1 CI over its budget
+   The CI run of commit ``250e3bc`` took 290.5 CPU-minutes against the
+   project's budget of 180, and a signoff run of a later commit on this
+   machine measured the macro benches one by one: the ``read`` bench 11 to
+   15 CPU-minutes a corner, the ``corners`` bench 21 to 23, the ``patterns``
+   bench over 23, and the ``model`` bench about 7 a corner, which runs ten
+   times because the planted fault aimed at it reruns it. A ``read`` run at tt
+   alone on the machine took 15.2 CPU-minutes, as under load, so the cost is
+   the decks' own.
+
+17.2 Offset search
+   Each decision of the offset search reloaded the circuit (``alterparam``
+   and ``reset``, about 0.2 s) and the search simulated both window ends
+   before it bisected, 17 runs a sample and about 14 CPU-seconds. Fix: the
+   split is a source's level, set by ``alter`` with no reload, and a window
+   end is simulated only when no midpoint has shown its side. One sample took
+   7.8 against 16.8 CPU-seconds side by side, with the same thresholds.
+
+17.3 Operating point of the macro benches
+   At every corner but ss_cold, Newton's method from the preset cells failed
+   within its 100 iterations (and within 400) and ngspice fell back to gmin
+   stepping, and with 512 ``.ic`` nodes each iteration took about 0.8 s: a
+   0.2 ns run of the reference deck took 217 CPU-seconds at tt against 39 at
+   ss_cold. The point that gmin stepping found had every latch at a rail,
+   and ``.nodeset`` on the amplifiers' stack nodes, an ``.ic`` on their
+   output latches and ``rshunt`` each left the fall-back in place. Fix: the ``.ic`` on each
+   cell's q alone, since its own inverter sets qb, and ``noopiter``, which
+   goes straight to gmin stepping. The same run then took 37 CPU-seconds at
+   tt and 67 at ss_cold, and a ``read`` run at tt took 706 against 910
+   CPU-seconds with the same figures to the last digit printed.

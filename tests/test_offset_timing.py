@@ -22,8 +22,8 @@ def stimulus(tmp_path, prev):
     lines = []
     for line in DECK.read_text().splitlines():
         words = line.split()
-        if words and words[0] in (".param", "Vbl", "Vblb", "Vsae") or (line.startswith("+") and lines
-                                                                       and lines[-1] is not None):
+        source = words and words[0] in (".param", "Vvdiff", "Vcmbl", "Vcmblb", "Vwin", "Bbl", "Bblb", "Vsae")
+        if source or (line.startswith("+") and lines and lines[-1] is not None):
             lines.append(line)
         else:
             lines.append(None)
@@ -31,7 +31,7 @@ def stimulus(tmp_path, prev):
     text = "\n".join(["offset stimulus", f".param vdd = {VDD}", *kept,
                       "Rbl blsrc 0 1meg", "Rblb blbsrc 0 1meg", "Rsae saein 0 1meg",
                       f".tran 5p {{finish}} 0 5p",
-                      ".control", f"alterparam vdiff = {VDIFF}", f"alterparam prev = {prev}", "reset", "run",
+                      ".control", f"alterparam prev = {prev}", "reset", f"alter vvdiff dc = {VDIFF}", "run",
                       "set wr_vecnames", "set wr_singlescale",
                       "wrdata stimulus.data v(blsrc) v(blbsrc) v(saein)", ".endc", ".end"]) + "\n"
     (tmp_path / "stimulus.sp").write_text(text)

@@ -47,9 +47,13 @@ The four crossings are listed below.
 2. Results
 ==========
 
-The bitcell rows use 30 mismatch samples of the schematic cell. The offset is
-the nominal threshold of the extracted slice after a stored 0 and a stored 1.
-The read bench runs the macro with sixteen extracted slices at a 10 ns cycle.
+The bitcell rows use 30 mismatch samples of the schematic cell, from the run
+of the third release (the bitcell has not changed since). The offset is the
+nominal threshold of the extracted slice after a stored 0 and a stored 1, and
+the read bench runs the macro with sixteen extracted slices at the stated
+minimum clock, 3.2 ns high in a 6 ns cycle; both were run again on the
+circuits of the fourth release (``make crossings``, macro part, commit
+``85a915a``).
 
 .. list-table::
    :header-rows: 1
@@ -75,51 +79,51 @@ The read bench runs the macro with sixteen extracted slices at a 10 ns cycle.
      - 0.021
      - 0.026
    * - Sense threshold, previous 0 / 1 (mV)
-     - 0.55 / 0.10
-     - 0.15 / 0.10
-     - 0.15 / 0.20
-     - 0.15 / 0.10
+     - 0.25 / -0.30
+     - -0.15 / 0
+     - -0.05 / 0
+     - -0.25 / 0
    * - Fast split (mV)
-     - 197
-     - 190
-     - 208
-     - 253
+     - 174
+     - 174
+     - 249
+     - 251
    * - Robust split (mV)
-     - 815
-     - 505
-     - 748
-     - 543
+     - 781
+     - 553
+     - 885
+     - 635
    * - Fast access (ns)
-     - 3.65
-     - 2.68
-     - 1.70
-     - 2.61
+     - 3.14
+     - 2.36
+     - 1.49
+     - 2.28
    * - Robust access (ns)
-     - 3.81
-     - 2.77
-     - 1.77
-     - 2.71
+     - 3.27
+     - 2.43
+     - 1.55
+     - 2.37
    * - Read and skew bits wrong
      - 0
      - 0
      - 0
      - 0
    * - Read energy (pJ)
-     - 9.23
-     - 9.74
-     - 13.80
-     - 14.98
+     - 5.22
+     - 5.92
+     - 8.23
+     - 8.95
 
 Every figure meets its row at every crossing, except the read energy, which
-misses its 6 pJ limit everywhere (it binds at tt only). The read at ff_cold
-needed 16.2 CPU-minutes, more than the bench's 15-minute limit, and the
-first run stopped it, so the crossings configuration triples every limit
-(``patience = 3``). The sign-off corners do not include ff_cold. The read
-rows come from a rerun of the four crossings after segment B's wordline load
-was corrected (Design failures, section 10.5), which shortened robust reads.
+misses its 6 pJ limit at ff_cold and ss_hot_high_supply (it binds at tt only).
+The crossings configuration triples every time limit (``patience = 3``),
+since a read at ff_cold once needed more than the bench's limit. The
+sign-off corners do not include ff_cold. Every fast read right after a
+robust read of the complement held at least 176 mV.
 
-The figures at ss_cold_rc_low equal those at ss_cold to every printed digit.
-The macro has no kit resistor or capacitor, and the extracted slice's wiring
-is a fixed capacitance, so the passives' corner moves nothing here. The read
-energy is highest at ss_hot_high_supply (14.98 pJ). The supply alone scales
-the switched energy by 1.21 against tt, and the rest was not broken down.
+The figures at ss_cold_rc_low equal those at ss_cold to within 0.2 mV and
+3 ps. The macro has no kit resistor or capacitor, and the extracted slice's
+wiring is a fixed capacitance, so the passives' corner moves almost nothing
+here. The read energy is highest at ss_hot_high_supply (8.95 pJ), where the
+supply alone scales the switched energy by 1.21 against tt; the rest was not
+broken down.

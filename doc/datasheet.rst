@@ -246,7 +246,7 @@ too.
      - 691
      - 1.73
      - 1.80
-     - 9.45
+     - 9.51
      - 257
 
 Every read in the ``read`` bench was right at every corner: 192 bits and 32
@@ -488,7 +488,10 @@ pins and not for its 26 flip-flops. The redraw of the sense amplifier in
 7. Figures and their sources
 ============================
 
-Every figure below names its run. The runs are listed first.
+Every figure below names its run. The runs are listed first. The circuits of
+``250e3bc`` are those of run S; the later commits changed benches, the
+model and documents, and run S repeats the ``read`` bench's figures of run R
+at ss_cold within 0.2 mV and 3 ps.
 
 .. list-table::
    :header-rows: 1
@@ -498,29 +501,26 @@ Every figure below names its run. The runs are listed first.
      - Command
      - Scope
    * - S
-     - ``.ci/run`` of commit ``07513e9`` (``signoff run`` of
-       ``signoff/sram16x16.toml`` and ``signoff/column.toml``)
+     - ``.ci/run`` of commit ``d9f82a7`` in a fresh clone with an empty HOME (``signoff run`` of ``signoff/column.toml`` and ``signoff/sram16x16.toml``)
      - Every row at every corner of its configuration
    * - M
      - ``make offset-mismatch``
-     - ``offset`` bench, 300 samples, seed 7, extracted slice at tt,
-       ss_cold and ff_hot
-   * - H
-     - ``make high-phase``
-     - Read at a 3.0 ns high phase, ss_cold
+     - ``offset`` bench, 300 samples with seed 7 and 300 with seed 2027, extracted slice at the five corners, pooled, on the circuits of ``250e3bc``
+   * - L
+     - ``make clock-limits``
+     - ``read`` bench at ss_cold with a 2.4 or 2.7 ns high phase or a 1.8 or 2.2 ns low phase, on the circuits of ``250e3bc``
+   * - T
+     - ``make read-tight``
+     - ``read`` bench at ss_cold against a run with ``reltol=1e-4`` and a 20 ps step limit, on the circuits of ``250e3bc``
+   * - E
+     - ``signoff sim benches/energy.toml energy --corner tt`` (the ``make energy`` run)
+     - Energy of each block, tt, on the circuits of ``250e3bc``
    * - X
      - ``make crossings``
-     - Shortest benches at the four crossings (section 9)
-   * - E
-     - ``signoff sim benches/energy.toml energy --corner tt`` (the
-       ``make energy`` run)
-     - Energy of each block, tt, on the circuits of ``c052121``
+     - Bitcell benches at the four crossings from the third release (the bitcell has not changed), and the ``offset`` and ``read`` benches at the crossings on commit ``85a915a``
    * - R
-     - ``signoff sim signoff/sram16x16.toml read --corner C``, and ``snm``
-       with ``--samples 0`` at sf_hot
-     - ``read`` bench at ss_cold, sf_hot, fs_hot and ff_hot, and the nominal
-       butterfly, on the circuits of ``c052121``. The reads repeat the split
-       and access figures of run S to the digits printed here.
+     - ``signoff sim signoff/sram16x16.toml read --corner ss_cold``
+     - The ``read`` bench at ss_cold whose waveforms section 2 plots, on the circuits of ``250e3bc``
 
 The specification's rows are listed below. Run S labels every row of the
 models configuration "schematic" in its own table, although its offset and
@@ -540,35 +540,35 @@ The source column below therefore says where the column was extracted.
      - Status
    * - Sense amplifier offset sigma
      - at most 6 mV
-     - 4.24 mV
+     - 2.66 mV
      - tt, 30 samples
      - extracted slice
      - S
      - met
    * - Bitline split at ``sae``, fast
      - at least 50 mV
-     - 196 mV
-     - fs_hot
+     - 174 mV
+     - ss_cold
      - extracted slice in the macro
      - S
      - met
    * - Bitline split at ``sae``, robust
      - at least 100 mV
-     - 421 mV
+     - 480 mV
      - fs_hot
      - extracted slice in the macro
      - S
      - met
    * - Read access, fast
      - at most 4 ns
-     - 3.65 ns
+     - 3.14 ns
      - ss_cold
      - extracted slice in the macro
      - S
      - met
    * - Read access, robust
      - at most 7 ns
-     - 3.81 ns
+     - 3.27 ns
      - ss_cold
      - extracted slice in the macro
      - S
@@ -582,7 +582,7 @@ The source column below therefore says where the column was extracted.
      - met
    * - Read energy, fast
      - at most 6 pJ
-     - 11.69 pJ
+     - 6.88 pJ
      - tt
      - extracted slice in the macro
      - S
@@ -596,28 +596,28 @@ The source column below therefore says where the column was extracted.
      - met
    * - Model split error
      - at most 10 %
-     - 7.1 %
+     - 4.2 %
      - ss_cold, robust
      - model against extracted slice in the macro
      - S
      - met
    * - Model read failure, fast (stretch)
      - at most 1e-9
-     - 4e-54
+     - 2e-29
      - ss_cold
      - model
      - S
      - met
    * - Patterns, both modes, bits wrong
      - 0 of at least 1536
-     - 0 of 1536
+     - 0 of 1552
      - tt
      - extracted slice in the macro
      - S
      - met
    * - Checkerboard and inverse, both modes, bits wrong
      - 0 of at least 1024
-     - 0 of 1024
+     - 0 of 1040
      - every corner
      - extracted slice in the macro
      - S
@@ -653,12 +653,12 @@ The source column below therefore says where the column was extracted.
    * - Slice DRC (KLayout and Magic) and LVS
      - 0 errors, match
      - 0, match
-     -
+     - 
      - drawn slice
      - S
      - met
 
-The project's own rows cover cases from the design review. Their figures are
+The project's own rows cover cases from the design reviews. Their figures are
 listed below.
 
 .. list-table::
@@ -685,13 +685,13 @@ listed below.
      - S
    * - Read bench, bits wrong
      - 0
-     - 0
+     - 0 of 192
      - every corner
      - extracted slice in the macro
      - S
    * - Address, ``we`` and ``din`` 0.35 ns behind ``wl_en``, bits wrong
      - 0
-     - 0
+     - 0 of 32
      - every corner
      - extracted slice in the macro
      - S
@@ -709,19 +709,19 @@ listed below.
      - S
    * - Sense threshold with no mismatch, previous output 0
      - within 2 mV
-     - 0.55 mV
-     - ss_cold
+     - -0.45 mV
+     - sf_hot
      - extracted slice
      - S
    * - Sense threshold with no mismatch, previous output 1
      - within 2 mV
-     - 0.20 mV
-     - tt
+     - -0.30 mV
+     - ss_cold
      - extracted slice
      - S
    * - Highest wordline, ``wr_en`` or ``sae`` during a 1 us supply ramp
      - at most 10 % of vdd
-     - 45.5 % (``rwl_b``)
+     - 42.5 % (``rwl_b``)
      - ss_cold
      - extracted slice in the macro
      - S
@@ -741,28 +741,29 @@ The characterisation figures outside CI are listed below.
    * - Figure
      - Value
      - Source and run
-   * - Offset sigma, 300 samples
-     - 3.65 mV tt, 3.11 mV ss_cold, 4.19 mV ff_hot
+   * - Offset sigma, two 300-sample draws pooled
+     - 3.32 mV tt, 3.58 mV ss_cold, 3.56 mV sf_hot, 3.90 mV fs_hot, 3.39 mV ff_hot
      - extracted slice, M
-   * - Read SNM, nominal cell
-     - 369 mV at sf_hot
-     - schematic cell, R
-   * - Minimum clock high phase
-     - 3.0 ns at ss_cold
-     - extracted slice in the macro, H
+   * - Read at shorter clock phases
+     - section 4
+     - extracted slice in the macro, L
+   * - Read against tight step control
+     - fast split 2.8 %, robust split 0.7 %, access 0.3 % from the tight run
+     - extracted slice in the macro, T
    * - Energy by block
      - section 5
-     - schematic column with slice wiring as loads, E
-   * - Fast read energy at ss_cold, sf_hot, fs_hot and ff_hot
-     - section 3
-     - extracted slice in the macro, R
+     - extracted slice in the macro, E
+   * - Crossings
+     - section 9
+     - schematic cell, extracted slice, X
 
-The offsets of the 300-sample runs are plotted below.
+The offsets of the seed-7 draws are plotted below.
 
 .. image:: offset_histogram.png
 
 The butterfly of the nominal cell at sf_hot, the worst corner for read SNM,
-is plotted below with the largest square of each lobe.
+is plotted below with the largest square of each lobe (third release; the
+bitcell has not changed).
 
 .. image:: read_butterfly.png
 
@@ -850,30 +851,30 @@ the macro with sixteen extracted slices.
      - 754
      - 659
    * - Sense threshold, previous 0 / 1 (mV)
-     - 0.55 / 0.10
-     - 0.15 / 0.10
-     - 0.15 / 0.20
-     - 0.15 / 0.10
+     - 0.25 / -0.30
+     - -0.15 / 0
+     - -0.05 / 0
+     - -0.25 / 0
    * - Split fast / robust (mV)
-     - 197 / 815
-     - 190 / 505
-     - 208 / 748
-     - 253 / 543
+     - 174 / 781
+     - 174 / 553
+     - 249 / 885
+     - 251 / 635
    * - Access fast / robust (ns)
-     - 3.65 / 3.81
-     - 2.68 / 2.77
-     - 1.70 / 1.77
-     - 2.61 / 2.71
+     - 3.14 / 3.27
+     - 2.36 / 2.43
+     - 1.49 / 1.55
+     - 2.28 / 2.37
    * - Read and skew bits wrong
      - 0
      - 0
      - 0
      - 0
    * - Read energy (pJ)
-     - 9.23
-     - 9.74
-     - 13.80
-     - 14.98
+     - 5.22
+     - 5.92
+     - 8.23
+     - 8.95
 
 Every figure meets its row at every crossing except the read energy, which
 binds at tt only.
@@ -915,8 +916,7 @@ extracted slice read on the timing deck's own rows, ``pre_b`` and ``sae``, and
 scales it with the cell current by its integration for the statistics
 (Design failures, section 16). The bench then simulates one fast and one
 robust read of the macro with sixteen extracted slices as its reference. The
-figures at each corner are listed below (run D: ``signoff sim`` of the
-``model`` bench at each corner on the circuits and decks of run S).
+figures at each corner are listed below (run S).
 
 .. list-table::
    :header-rows: 1
@@ -937,8 +937,8 @@ figures at each corner are listed below (run D: ``signoff sim`` of the
      - 5.70
    * - ss_cold
      - 176 / 171
-     - 819 / 788
-     - 4.0
+     - 819 / 787
+     - 4.2
      - 3.08
      - 2e-29
      - 4.79
@@ -965,13 +965,13 @@ figures at each corner are listed below (run D: ``signoff sim`` of the
      - 5.67
 
 The split error is the worse mode's and meets the 10 % row at every corner,
-at most 4.0 % (ss_cold, robust). The fast read-failure probability is at most
+at most 4.2 % (ss_cold, robust). The fast read-failure probability is at most
 2e-29 per bit read, at ss_cold, against the stretch row's 1e-9. It rests on
 the normal fits far beyond the sampled range. The noise estimate rose from
 1.3 to 3.5 mV in the third release to 4.8 to 6.7 mV with the redrawn
 amplifier's smaller input pair, and it is an estimate. The planted short
-access device parts the model's split from the macro's by 51 % at ss_cold
-(``signoff sim`` of the ``model`` bench on a copy with the fault's patch).
+access device parts the model's fast split from the macro's by 26 to 51 %
+over the corners (run S's fault runs), so the fault is caught.
 
 .. image:: model_corners.png
 
@@ -1008,7 +1008,9 @@ OPEN.
    * - March self-test, multiplexed bank
      - Placed in a later release by the specification, not built.
    * - CI run time
-     - {{CI_PENDING}}
+     - ``.ci/run`` took 291.2 CPU-minutes against the budget of 180 (run S),
+       and 80 minutes on 8 cores. The rows' five corners on sixteen
+       extracted slices set most of it (Design failures, section 17).
    * - Sign-off labels
      - The sign-off's table labels the models configuration's rows
        "schematic" although the column is extracted. A macro run on the

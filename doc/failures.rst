@@ -744,3 +744,22 @@ unmet with its best figure, 6.88 pJ.
    goes straight to gmin stepping. The same run then took 37 CPU-seconds at
    tt and 67 at ss_cold, and a ``read`` run at tt took 706 against 910
    CPU-seconds with the same figures to the last digit printed.
+
+17.4 After the cuts
+   The CI run of commit ``d9f82a7`` in a fresh clone took 291.2 CPU-minutes
+   and 80 minutes on 8 cores: the ``corners`` bench 86, ``read`` 56,
+   ``patterns`` 25, the ``model`` bench 22 and 22 more for the planted fault
+   aimed at it, the ``offset`` bench 21 over both configurations and the
+   uncaught replica fault's ``hold`` run 11 (a sampler of the run's
+   processes). The cuts of 17.2 and 17.3 saved about 24 CPU-minutes in the
+   offset bench and about 3 in each macro run at a corner other than
+   ss_cold, while the model's load slices (section 16) and the rerun for its
+   planted fault, which the earlier run did not reach once the model had
+   failed, added about as much, so the run costs what it did. The macro costs about 10 CPU-seconds a 6 ns cycle
+   with sixteen extracted slices, and the rows fix the corners and the bits
+   that the function benches read. Not fixed: the overrun is listed in
+   ``signoff/pending``. Cheaper ways not tried yet are a looser ``reltol``
+   in the function benches (14 % less time in a 12-cycle test of the
+   ``corners`` deck at tt), a 0.2 mV step in the offset search, and one
+   ngspice process for the model's thirty offset samples.
+

@@ -156,12 +156,17 @@ def integrated_split_v(parameters, mode, scale=1.0):
     return float(split) if np.ndim(split) == 0 else split
 
 
-def split_v(parameters, mode, scale=1.0):
-    """The extracted slice's split on the modelled edges, scaled with the cell current by the integration."""
+def column_ratio(parameters, mode):
+    """The extracted slice's split over the integrated one, both at the nominal cell current."""
     nominal = integrated_split_v(parameters, mode)
     if not nominal > 0:
         raise ParameterError(f"the {mode} read integrates to no split")
-    split = parameters["column_split_v"][mode] * integrated_split_v(parameters, mode, scale) / nominal
+    return parameters["column_split_v"][mode] / nominal
+
+
+def split_v(parameters, mode, scale=1.0):
+    """The extracted slice's split on the modelled edges, scaled with the cell current by the integration."""
+    split = column_ratio(parameters, mode) * integrated_split_v(parameters, mode, scale)
     return float(split) if np.ndim(split) == 0 else split
 
 
@@ -174,7 +179,7 @@ def split_slope_v_per_s(parameters, mode, scale=1.0):
     bitline = Bitline(parameters)
     rate = ((CellCurrent(parameters, scale)(parameters["vdd_v"], bitline_v) - bitline.passed_a(sense_v, bitline_v))
             / bitline.bitline_f(bitline_v))
-    rate = rate * parameters["column_split_v"][mode] / integrated_split_v(parameters, mode)
+    rate = rate * column_ratio(parameters, mode)
     return float(rate) if np.ndim(rate) == 0 else rate
 
 

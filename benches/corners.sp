@@ -7,14 +7,6 @@ Corner pattern test of the macro with the co-simulated sequencer
 .include $ROOT/benches/harness.spice
 .include $ROOT/benches/macro_ic.spice
 
-* The operating point goes straight to gmin stepping. At every corner but
-* ss_cold Newton's method from the preset state failed within its 100
-* iterations (and within 400) before gmin stepping found the point, and with
-* the .ic nodes each iteration is costly. A 0.2 ns run of the reference deck
-* took 37 s this way, with the .ic on q alone, against 217 s at tt, and 67 s
-* against 39 s at ss_cold.
-.options noopiter
-
 * ------------------------------------------------------------------------------
 * Supplies and clock
 * ------------------------------------------------------------------------------

@@ -26,6 +26,14 @@ for name, (netlist, form) in VARIANTS.items():
         "* Only q is set: the cell's own inverter sets qb, and each operating-point",
         "* iteration of the reference deck at tt took about 0.6 s with 256 .ic nodes",
         "* against 0.8 s with 512.",
+        "*",
+        "* Every deck that includes this state goes straight to gmin stepping for its",
+        "* operating point. At every corner but ss_cold Newton's method from the",
+        "* preset state failed within its 100 iterations (and within 400) before gmin",
+        "* stepping found the point, and with the .ic nodes each iteration is costly.",
+        "* A 0.2 ns run of the reference deck took 37 s this way, with the .ic on q",
+        "* alone, against 217 s at tt, and 67 s against 39 s at ss_cold.",
+        ".options noopiter",
         "",
     ]
     for bit in range(BITS):

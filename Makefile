@@ -55,7 +55,7 @@ read: $(COSIM_LIBRARY) layout
 # ------------------------------------------------------------------------------
 # Each writes its figures under build/characterisation and its table in
 # spec/table.md there.
-.PHONY: clock-limits read-tight energy offset-mismatch crossings
+.PHONY: clock-limits read-tight energy offset-mismatch cell-mismatch crossings
 
 CHARACTERISATION = build/characterisation
 
@@ -98,6 +98,14 @@ offset-mismatch: layout
 	done
 	python3 scripts/pool_offset.py $(CHARACTERISATION) --samples $(OFFSET_SAMPLES) \
 		--corners $(OFFSET_CORNERS) --seeds $(OFFSET_SEEDS) --out $(CHARACTERISATION)/offset_pooled.md
+
+# the bitcell's mismatch rows, two 300-sample draws at every corner; the
+# figures are in each run's spec/table.md
+cell-mismatch:
+	for seed in $(OFFSET_SEEDS); do \
+		signoff sim signoff/sram16x16.toml snm write_margin --samples $(OFFSET_SAMPLES) --seed $$seed \
+			-j $(CORES) --out $(CHARACTERISATION)/cell_seed$$seed || exit 1; \
+	done
 
 # each block's shortest bench at the crossings of the corners
 CROSSINGS = ss_cold_rc_low,ff_hot_low_supply,ff_cold,ss_hot_high_supply

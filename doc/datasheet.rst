@@ -506,6 +506,10 @@ at ss_cold within 0.2 mV and 3 ps.
    * - M
      - ``make offset-mismatch``
      - ``offset`` bench, 300 samples with seed 7 and 300 with seed 2027, extracted slice at the five corners, pooled, on the circuits of ``250e3bc``
+   * - C
+     - ``make cell-mismatch``
+     - ``snm`` and ``write_margin`` benches, 300 samples with seed 7 and 300
+       with seed 2027 at the five corners, schematic bitcell
    * - L
      - ``make clock-limits``
      - ``read`` bench at ss_cold with a 2.4 or 2.7 ns high phase or a 1.8 or 2.2 ns low phase, on the circuits of ``250e3bc``
@@ -744,6 +748,11 @@ The characterisation figures outside CI are listed below.
    * - Offset sigma, two 300-sample draws pooled
      - 3.32 mV tt, 3.58 mV ss_cold, 3.56 mV sf_hot, 3.90 mV fs_hot, 3.39 mV ff_hot
      - extracted slice, M
+   * - Bitcell rows, two 300-sample draws at every corner
+     - read SNM at least 323 mV (sf_hot), write trip point at least 413 mV
+       and sigma over mean at most 0.041 (fs_hot); every sample of 3,000
+       writes
+     - schematic cell, C
    * - Read at shorter clock phases
      - section 4
      - extracted slice in the macro, L

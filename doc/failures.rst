@@ -763,3 +763,11 @@ unmet with its best figure, 6.88 pJ.
    ``corners`` deck at tt), a 0.2 mV step in the offset search, and one
    ngspice process for the model's thirty offset samples.
 
+
+17.5 Reference run ended too early
+   To save time the model's reference run was ended at the third clock edge
+   (commit ``9c72d31``). Its reads open at the third and fourth edges, so the
+   run held one read window, and the model bench stopped at every corner
+   with "fewer than two cycles in the run" (``signoff sim`` of the ``model``
+   bench at tt, sf_hot, fs_hot and ff_hot). Fix: the run ends 1 ns after the
+   edge that checks the second read again (commit ``b9598db``).

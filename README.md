@@ -149,6 +149,7 @@ These runs are make targets, run on the circuits of this release.
 | Run | Command | Figures | Source |
 |---|---|---|---|
 | Offset, two 300-sample draws (seeds 7 and 2027) at the five corners, pooled | `make offset-mismatch` | pooled sigma 3.32 mV at tt, 3.58 mV at ss_cold, 3.56 mV at sf_hot, 3.90 mV at fs_hot, 3.39 mV at ff_hot; the two draws differ by at most 0.21 mV | extracted slice |
+| Bitcell mismatch rows, two 300-sample draws (seeds 7 and 2027) at the five corners | `make cell-mismatch` | least read SNM 323 mV (sf_hot), least write trip point 413 mV and largest sigma over mean 0.041 (fs_hot), against 100 mV, 0 mV and 0.2 | schematic cell |
 | Clock phases below the stated minimum, ss_cold | `make clock-limits` | 0 bits wrong at a 2.4 ns high phase and at a 2.2 ns low phase (fast split 120 mV); 139 of 224 bits wrong at a 1.8 ns low phase | extracted slice in the macro |
 | Read bench against tight step control, ss_cold | `make read-tight` | fast split 173.9 against 169.3 mV (2.8 %), robust split 781.3 against 775.8 mV (0.7 %), access 3.141 against 3.133 ns and 3.272 against 3.262 ns (0.3 %), within the 5 % asked | extracted slice in the macro |
 | Energy by block, tt | `make energy` | sense amplifiers 3.885, control 1.900, decoder 0.436, precharge 0.344, replica 0.225, write 0.087 pJ; 6.878 pJ in all | extracted slice in the macro |
@@ -160,6 +161,12 @@ The main job writes and reads the macro with the sequencer at tt and prints
 its figures:
 
     make read
+
+It takes about 12 CPU-minutes. signoff exits with status 1, and so does
+make, while a row that it prints is missed: at tt that is the read energy,
+listed in `signoff/pending`. In a fresh clone of this release it built the
+co-simulation library and the slice, printed every figure of section 2 at tt
+and stopped with that status.
 
 The tests of the measurement code, the model, the driver and checker, and
 the sequencer:
@@ -185,6 +192,7 @@ The characterisation runs outside CI are make targets, each writing under
 | Target | Run |
 |---|---|
 | `make offset-mismatch` | offset bench, 300 samples with seeds 7 and 2027, on the extracted slice at the five corners, pooled |
+| `make cell-mismatch` | read SNM and write margin benches, 300 samples with seeds 7 and 2027 at the five corners |
 | `make clock-limits` | read bench at ss_cold with the high or the low phase below the stated minimum |
 | `make read-tight` | read bench at ss_cold against a run with `reltol=1e-4` and a 20 ps step limit |
 | `make crossings` | each block's shortest bench at the crossings of supply, temperature and passives |

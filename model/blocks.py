@@ -51,21 +51,12 @@ SENSE_SPLIT           = 0.1
 SENSE_PERIOD          = 3.2e-9
 SENSE_FIRST           = 1.5e-9
 
-# Decisions 6 ns apart with sae high for 1.4 ns, as in the offset bench. With
-# 2.3 ns between sae pulses the nominal slice at ss_cold kept its previous
-# decision for splits up to 37 mV, because xa and xb recharge slowly through
-# the cross-coupled nfets.
+# The offset bench's fixture and search, so that the model's offsets are
+# those of the sign-off's bench.
 OFFSET_SAMPLES        = 30
-OFFSET_RANGE          = 0.032
-OFFSET_DECISIONS      = 40
-OFFSET_BISECTIONS     = 5
-OFFSET_STEP           = 1e-3
-OFFSET_BELOW          = 3e-3
-OFFSET_PERIOD         = 6e-9
-OFFSET_FIRST          = 2e-9
-OFFSET_WIDTH          = 1.4e-9
-OFFSET_RESTORE        = 1.75e-9
-OFFSET_READ           = 4.9e-9
+OFFSET_RANGE          = 0.05
+OFFSET_FIXTURE        = ROOT / "benches" / "offset_fixture.spice"
+OFFSET_SEARCH         = ROOT / "benches" / "offset_search.spice"
 
 NOISE_BALANCE         = 1e-3
 NOISE_DROP            = 0.02
@@ -593,20 +584,13 @@ def noise_bias_from(sweep, vdd, nodes):
 # ------------------------------------------------------------------------------
 # Offset
 # ------------------------------------------------------------------------------
-def offset_marks():
-    times = [OFFSET_FIRST + OFFSET_READ - OFFSET_PERIOD]
-    for number in range(OFFSET_DECISIONS):
-        start = OFFSET_FIRST + number * OFFSET_PERIOD
-        times += [start + OFFSET_RESTORE, start + OFFSET_READ]
-    return " ".join(f"{time:.6g} 0" for time in times)
-
-
 def offset_result(log):
-    found = re.findall(r"(?m)^offset_result = (\S+)\s*$", log)
+    """The threshold in volts, the mean of those after a 0 and after a 1."""
+    found = re.findall(r"(?m)^offset_mv = (\S+)\s*$", log)
     if len(found) != 1:
         raise BlockError("the offset search printed no single result")
     try:
-        value = float(found[0])
+        value = 1e-3 * float(found[0])
     except ValueError as error:
         raise BlockError(f"the offset search printed {found[0]!r}") from error
     if not abs(value) < OFFSET_RANGE:
@@ -615,13 +599,9 @@ def offset_result(log):
 
 
 def offset(runner, paths, text, vdd, seed, mismatch, name):
-    tend = OFFSET_FIRST + (OFFSET_DECISIONS + 1) * OFFSET_PERIOD
     log = runner.run(name, fill("offset.sp", {
-        **paths, "SEED": seed, "MISMATCH": mismatch, "MARKS": offset_marks(), "STATE": column_state(text, "xcol", 0),
-        "VDD": f"{vdd:.6f}", "VCM": f"{vdd - 0.05:.6f}", "RANGE": OFFSET_RANGE, "DECISIONS": OFFSET_DECISIONS,
-        "BISECTIONS": OFFSET_BISECTIONS, "STEP": OFFSET_STEP, "BELOW": OFFSET_BELOW, "FIRST": OFFSET_FIRST,
-        "PERIOD": OFFSET_PERIOD, "WIDTH": OFFSET_WIDTH, "RESTORE": OFFSET_RESTORE, "READ": OFFSET_READ,
-        "TEND": f"{tend:.4g}"}), account="offset")
+        **paths, "SEED": seed, "MISMATCH": mismatch, "STATE": column_state(text, "xcol", 0),
+        "FIXTURE": OFFSET_FIXTURE, "SEARCH": OFFSET_SEARCH}), account="offset")
     return offset_result(log)
 
 

@@ -428,9 +428,10 @@ def test_column_node_names_flat_and_hierarchical():
 
 
 def test_offset_result_parsing():
-    assert blocks.offset_result("decision 0\noffset_result = -0.0035\n") == pytest.approx(-0.0035)
-    for log in ("decision 0\n", "offset_result = nan-ish\n", "offset_result = 1e-3\noffset_result = 2e-3\n",
-                "offset_result = 0.5\n"):
+    log = "offset_prev0_mv = -3\noffset_prev1_mv = -4\noffset_mv = -3.5\n"
+    assert blocks.offset_result(log) == pytest.approx(-0.0035)
+    for log in ("offset_prev0_mv = -3\n", "offset_mv = nan-ish\n", "offset_mv = 1\noffset_mv = 2\n",
+                "offset_mv = 50\n", "offset_mv = -500\n"):
         with pytest.raises(BlockError):
             blocks.offset_result(log)
 

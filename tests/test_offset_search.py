@@ -15,7 +15,7 @@ COMPARATOR = ROOT / "tests" / "cases" / "offset_comparator.sp"
 FIGURE = re.compile(r"^(offset\w*_mv) = (\S+)$", re.M)
 
 
-def run_search(tmp_path, off0, off1=None, edit=None):
+def run_search(tmp_path, off0, off1=None, edit=None, params=None):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice not found")
     off1 = off0 if off1 is None else off1
@@ -23,6 +23,9 @@ def run_search(tmp_path, off0, off1=None, edit=None):
     deck = deck.replace(".include offset_search.spice", f".include {SEARCH}")
     deck = re.sub(r"^\.param off0 .*$", f".param off0  = {off0}", deck, flags=re.M)
     deck = re.sub(r"^\.param off1 .*$", f".param off1  = {off1}", deck, flags=re.M)
+    for name, value in (params or {}).items():
+        deck, count = re.subn(rf"^\.param {name} .*$", f".param {name} = {value}", deck, flags=re.M)
+        assert count == 1, name
     if edit:
         deck = edit(deck)
     path = tmp_path / "search.sp"
@@ -37,52 +40,78 @@ def run_search(tmp_path, off0, off1=None, edit=None):
 # ------------------------------------------------------------------------------
 # Known offsets
 # ------------------------------------------------------------------------------
+# The comparator's split is twice the search's level plus 1 mV, so a search
+# that reported its level would be off by a factor of about 2.
 @pytest.mark.parametrize("offset", [3.0, -3.0])
 def test_known_offset(tmp_path, offset):
     code, figures = run_search(tmp_path, f"{offset}m")
     assert code == 0
     for name in ("offset_mv", "offset_prev0_mv", "offset_prev1_mv"):
-        assert figures[name] == pytest.approx(offset, abs=0.3)
+        assert figures[name] == pytest.approx(offset, abs=0.15)
 
 
 @pytest.mark.parametrize("off0, off1", [(2.0, 5.0), (5.0, 2.0), (-4.0, -0.5)])
 def test_offset_by_previous_state(tmp_path, off0, off1):
     code, figures = run_search(tmp_path, f"{off0}m", f"{off1}m")
     assert code == 0
-    assert figures["offset_prev0_mv"] == pytest.approx(off0, abs=0.3)
-    assert figures["offset_prev1_mv"] == pytest.approx(off1, abs=0.3)
-    assert figures["offset_mv"] == pytest.approx((off0 + off1) / 2, abs=0.3)
+    assert figures["offset_prev0_mv"] == pytest.approx(off0, abs=0.15)
+    assert figures["offset_prev1_mv"] == pytest.approx(off1, abs=0.15)
+    assert figures["offset_mv"] == pytest.approx((off0 + off1) / 2, abs=0.15)
 
 
-@pytest.mark.parametrize("off0, off1", [(20.0, 20.5), (-30.0, -20.0), (48.0, 49.0)])
+@pytest.mark.parametrize("off0, off1", [(40.0, 41.0), (-60.0, -40.0), (96.0, 98.0)])
 def test_offset_beyond_first_window(tmp_path, off0, off1):
     code, figures = run_search(tmp_path, f"{off0}m", f"{off1}m")
     assert code == 0
-    assert figures["offset_prev0_mv"] == pytest.approx(off0, abs=0.1)
-    assert figures["offset_prev1_mv"] == pytest.approx(off1, abs=0.1)
+    assert figures["offset_prev0_mv"] == pytest.approx(off0, abs=0.15)
+    assert figures["offset_prev1_mv"] == pytest.approx(off1, abs=0.15)
 
 
-@pytest.mark.parametrize("off0", [12.75, -12.75])
+@pytest.mark.parametrize("off0", [26.5, -24.5])
 def test_offset_at_a_window_end(tmp_path, off0):
-    # no midpoint decides the end's way, so the end itself is simulated
+    # the level sits at the window's end, so no midpoint decides the end's way
     code, figures = run_search(tmp_path, f"{off0}m")
     assert code == 0
-    assert figures["offset_prev0_mv"] == pytest.approx(off0, abs=0.06)
+    assert figures["offset_prev0_mv"] == pytest.approx(off0, abs=0.15)
 
 
 def test_resolution(tmp_path):
     code, figures = run_search(tmp_path, "1.234m", "-0.987m")
     assert code == 0
-    assert figures["offset_prev0_mv"] == pytest.approx(1.234, abs=0.06)
-    assert figures["offset_prev1_mv"] == pytest.approx(-0.987, abs=0.06)
+    assert figures["offset_prev0_mv"] == pytest.approx(1.234, abs=0.12)
+    assert figures["offset_prev1_mv"] == pytest.approx(-0.987, abs=0.12)
+
+
+def test_split_read_at_the_last_rise_of_sae(tmp_path):
+    # with the step after the last rise of sae, the split there is zero
+    def late(deck):
+        return deck.replace("Vstep  step   0 pwl(0 0 0.3n 0 0.4n 1)", "Vstep  step   0 pwl(0 0 1.2n 0 1.3n 1)")
+    code, figures = run_search(tmp_path, "3m", edit=late)
+    assert code != 0
+    assert not figures
 
 
 # ------------------------------------------------------------------------------
 # Failures
 # ------------------------------------------------------------------------------
-@pytest.mark.parametrize("offset", ["60m", "-60m"])
+@pytest.mark.parametrize("offset", ["121m", "-121m"])
 def test_offset_beyond_range_fails(tmp_path, offset):
     code, figures = run_search(tmp_path, offset)
+    assert code != 0
+    assert not figures
+
+
+def test_split_that_jumps_at_the_threshold_fails(tmp_path):
+    # the split jumps by 10 mV where the comparator flips
+    code, figures = run_search(tmp_path, "3m", params={"jump": "10m", "at": "-1m"})
+    assert code != 0
+    assert not figures
+
+
+def test_missing_sae_fails(tmp_path):
+    def flat(deck):
+        return re.sub(r"^Vsae .*$", "Vsae sae 0 0", deck, flags=re.M)
+    code, figures = run_search(tmp_path, "3m", edit=flat)
     assert code != 0
     assert not figures
 

@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_offset_timing.py    sense enable and bitline timing of the offset bench
+# test_offset_timing.py    precharge, sense enable and split of the offset bench
 # ==============================================================================
 
 import re
@@ -12,28 +12,27 @@ import pytest
 from measure.read import crossings
 
 ROOT = Path(__file__).resolve().parents[1]
-DECK = ROOT / "benches" / "offset.sp"
+FIXTURE = ROOT / "benches" / "offset_fixture.spice"
+SOURCES = ("Vpre", "Vsae", "Vvdiff", "Vwin0", "Vwin1", "Bstep")
 VDD = 1.8
 VDIFF = 0.004
 
 
 def stimulus(tmp_path, prev):
-    """The deck's parameters and sources alone, with the sae source read straight."""
-    lines = []
-    for line in DECK.read_text().splitlines():
+    """The fixture's parameters and sources alone, read at the sources."""
+    lines, keep = [], False
+    for line in FIXTURE.read_text().splitlines():
         words = line.split()
-        source = words and words[0] in (".param", "Vvdiff", "Vcmbl", "Vcmblb", "Vwin", "Bbl", "Bblb", "Vsae")
-        if source or (line.startswith("+") and lines and lines[-1] is not None):
+        if words and words[0] != "+":
+            keep = words[0] == ".param" or words[0] in SOURCES
+        if keep and words:
             lines.append(line)
-        else:
-            lines.append(None)
-    kept = [line for line in lines if line is not None]
-    text = "\n".join(["offset stimulus", f".param vdd = {VDD}", *kept,
-                      "Rbl blsrc 0 1meg", "Rblb blbsrc 0 1meg", "Rsae saein 0 1meg",
-                      f".tran 5p {{finish}} 0 5p",
+    text = "\n".join(["offset stimulus", f".param vdd = {VDD}", *lines,
+                      "Rpre prein 0 1meg", "Rsae saein 0 1meg", "Rstep inject 0 1meg",
+                      ".tran 5p {finish} 0 5p",
                       ".control", f"alterparam prev = {prev}", "reset", f"alter vvdiff dc = {VDIFF}", "run",
                       "set wr_vecnames", "set wr_singlescale",
-                      "wrdata stimulus.data v(blsrc) v(blbsrc) v(saein)", ".endc", ".end"]) + "\n"
+                      "wrdata stimulus.data v(prein) v(saein) v(inject)", ".endc", ".end"]) + "\n"
     (tmp_path / "stimulus.sp").write_text(text)
     done = subprocess.run(["ngspice", "-b", "stimulus.sp"], cwd=tmp_path, capture_output=True, text=True)
     if done.returncode:
@@ -43,34 +42,46 @@ def stimulus(tmp_path, prev):
 
 
 def parameter(name):
-    found = re.findall(rf"^\.param\s+{name}\s*=\s*(\S+)n\s*$", DECK.read_text(), re.MULTILINE)
+    found = re.findall(rf"^\.param\s+{name}\s*=\s*(\S+)\s*$", FIXTURE.read_text(), re.MULTILINE)
     assert len(found) == 1, name
-    return float(found[0]) * 1e-9
+    value = found[0]
+    return float(value[:-1]) * 1e-9 if value.endswith("n") else float(value)
 
 
-def test_phases_are_the_first_parameters():
-    params = [line.split()[1] for line in DECK.read_text().splitlines() if line.startswith(".param")]
-    assert params[:2] == ["high", "low"]
-    assert parameter("high") == pytest.approx(1.4e-9)
-    assert parameter("low") == pytest.approx(3.5e-9)
+def test_cycle_is_the_macros_at_ss_cold():
+    assert parameter("period") == pytest.approx(6e-9)
+    assert parameter("pre_on") == pytest.approx(0.44e-9)
+    assert parameter("pre_off") == pytest.approx(2.66e-9)
+    assert parameter("sae_on") == pytest.approx(4.65e-9)
 
 
 @pytest.mark.parametrize("prev", [0, 1])
-def test_two_decisions_with_the_macro_timing(tmp_path, prev):
-    time, bl, blb, sae = stimulus(tmp_path, prev)
-    high, low = parameter("high"), parameter("low")
-    rises, falls = crossings(time, sae, VDD / 2, 1), crossings(time, sae, VDD / 2, -1)
-    assert len(rises) == 2 and len(falls) == 2
-    assert falls - rises == pytest.approx([high, high], abs=1e-12)
+def test_two_decisions_on_floating_bitlines(tmp_path, prev):
+    time, pre, sae, step = stimulus(tmp_path, prev)
+    period, pre_on, pre_off = parameter("period"), parameter("pre_on"), parameter("pre_off")
+    sae_on, settle, start, read = parameter("sae_on"), parameter("settle"), parameter("start"), parameter("read")
+    gain, vread = parameter("gain"), parameter("vread")
+    falls = start + period * np.arange(3)
 
-    # bitlines at vdd through the low phase, split set ahead of sae
-    for rise, fall, split in zip(rises, falls, [(2 * prev - 1) * 0.1, VDIFF]):
-        quiet = (time > fall + 0.1e-9) & (time < fall + low - 0.1e-9)
-        assert np.all(np.abs(bl[quiet] - VDD) < 1e-6) and np.all(np.abs(blb[quiet] - VDD) < 1e-6)
-        during = (time > rise - 0.9e-9) & (time < fall - 0.1e-9)
-        assert np.allclose(bl[during] - blb[during], split, atol=1e-6)
-        assert np.allclose((bl[during] + blb[during]) / 2, VDD - 0.05, atol=1e-6)
+    # precharge ends pre_off after each fall of sae and starts again pre_on after it
+    half = VDD / 2
+    assert crossings(time, pre, half, 1) == pytest.approx(falls[:2] + pre_off + 50e-12, abs=2e-12)
+    assert crossings(time, pre, half, -1) == pytest.approx(falls[1:] + pre_on + 50e-12, abs=2e-12)
 
-    # dout is read at the end of the second low phase
-    assert time[-1] == pytest.approx(falls[1] + low, abs=0.06e-9)
-    assert rises[1] - falls[0] == pytest.approx(low + parameter("lead"), abs=1e-12)
+    # sae rises sae_on after each fall and stays high to the end of the cycle
+    assert crossings(time, sae, half, 1) == pytest.approx(falls[:2] + sae_on + 50e-12, abs=2e-12)
+    assert crossings(time, sae, half, -1) == pytest.approx(falls[1:] + 50e-12, abs=2e-12)
+
+    # decision 0 takes a read's split toward prev, cleared while precharge is on
+    released = falls[:2] + pre_off + settle
+    first = (time > released[0] + 0.1e-9) & (time < falls[1] + pre_on)
+    assert np.allclose(step[first], gain * (2 * prev - 1) * vread, atol=1e-6)
+    cleared = (time > falls[1] + pre_on + 0.6e-9) & (time < falls[1] + pre_off)
+    assert np.allclose(step[cleared], 0, atol=1e-6)
+    assert np.all(step[time < released[0]] == 0)
+
+    # decision 1 takes the test split from its release to the end
+    second = time > released[1] + 0.1e-9
+    assert np.allclose(step[second], gain * VDIFF, atol=1e-6)
+    assert released[1] > falls[1] + pre_off + 0.1e-9
+    assert time[-1] == pytest.approx(falls[2] + read, abs=10e-12)

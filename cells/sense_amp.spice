@@ -36,12 +36,15 @@ XMib0  xb   inn tail vss sky130_fd_pr__nfet_01v8 w=2.0 l=1.0 ad=0.58 as=0.58 pd=
 XMib1  xb   inn tail vss sky130_fd_pr__nfet_01v8 w=2.0 l=1.0 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * cross-coupled nfets
-* two 2.0/0.25 fingers a side: 7.2 mV pair sigma at 0.35 mV per mV. Longer
-* fingers are weaker and raise their own weight, up to 1.6 at 2.0/1.0.
-XMna0  oa   ob  xa   vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMna1  oa   ob  xa   vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMnb0  ob   oa  xb   vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMnb1  ob   oa  xb   vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Low Vt, so that xa and xb rest high enough for the input pair to stay off
+* with the bitlines at or above vdd. With regular nfets the input pair joined
+* xa and xb through the tail before sae, which undid the cancellation below
+* and let this pair's mismatch reach the bitlines at up to 0.9 mV per mV.
+* two 2.0/0.25 fingers a side: 7.7 mV pair sigma at under 0.2 mV per mV
+XMna0  oa   ob  xa   vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMna1  oa   ob  xa   vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMnb0  ob   oa  xb   vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMnb1  ob   oa  xb   vss sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * cross-coupled pfets
 * two 0.5/0.3 fingers a side: 15 mV pair sigma, acts only late in

@@ -261,6 +261,13 @@ the fix that the design carries and the test or run that covers it.
        characterisation covers all five corners.
      - ``offset`` bench (rows ``sa_offset_sigma``,
        ``offset_systematic_prev0/1``), ``make offset-mismatch``.
+   * - R5-1
+     - On floating bitlines the input pair joins ``xa`` and ``xb`` before
+       ``sae``, which undoes the cross-coupled nfets' cancellation (7.31 mV
+       at ss_cold).
+     - serious
+     - Low-Vt cross-coupled nfets. The ``offset`` bench floats its bitlines.
+     - ``sa_offset_sigma_corners``, ``make offset-mismatch``.
 
 2. Changes to the plan
 ======================

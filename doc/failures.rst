@@ -771,3 +771,64 @@ unmet with its best figure, 6.88 pJ.
    with "fewer than two cycles in the run" (``signoff sim`` of the ``model``
    bench at tt, sf_hot, fs_hot and ff_hot). Fix: the run ends 1 ns after the
    edge that checks the second read again (commit ``b9598db``).
+
+
+18. Sense offset on floating bitlines
+=====================================
+
+18.1 The offset bench held the bitlines
+   The ``offset`` bench drove each bitline through 1 kOhm from an ideal source
+   at vdd - 50 mV, so the amplifier's own charge never moved its bitlines.
+   Fix: the bench precharges through the slice's own precharge on the
+   macro's timing at ss_cold, steps the split onto the floating bitlines
+   through 1 fF, and reads the threshold as bl - blb where ``sae`` starts to
+   rise, after a decision on a fast read's 200 mV split. On the amplifier of
+   section 15 it gave 5.42 mV at tt, 7.31 mV at ss_cold and 5.38 mV at ff_hot
+   (``signoff run signoff/column.toml``, 30 samples each).
+
+18.2 Input pair joined xa and xb before ``sae``
+   Shifting one side of each pair by 10 mV on the extracted slice at ss_cold
+   moved the threshold by 0.96 mV per mV for the input pair (1.10 with the
+   bitlines held), and by 0.58 (after a 0) and 0.71 (after a 1) for the
+   cross-coupled nfets on floating bitlines, against 0.20 held. 1 pF more on
+   each floating bitline left 0.38 and 0.44, so neither the kick nor a loss
+   of input overdrive was the cause. The common mode was: a step on both
+   bitlines gave up to 1.05 at +50 mV, 0.37 at -50 mV and under 0.04 at
+   -100 mV.
+   While the bitlines float, the input pair's channel charge, released as
+   ``xa``, ``xb`` and the tail recharge, lifts them to about vdd + 60 mV
+   (1.67 V at a 1.62 V supply). The input gates then sit more than a
+   threshold above ``xa`` and ``xb`` (0.84 V), the input pair conducts before
+   ``sae``, and ``xa``, ``xb`` and the tail settle together within 2 mV. The
+   two nodes no longer rest each at its own cross-coupled nfet's threshold
+   (section 15, attempt a), so that pair's Vth mismatch is not cancelled. The
+   held bench kept the inputs at vdd - 50 mV, where the input pair is off.
+
+18.3 Attempts
+   Each was a copy of the design with the slice drawn and extracted again,
+   judged by the same shifts at ss_cold (the sum of each pair's kit sigma
+   times its weight, squared).
+
+   a. Cross-coupled nfets 4.0/0.25, 4.0/0.35 or 6.0/0.25: 3.8, 3.6 and
+      3.8 mV, but the threshold after a 1 moved to -1.3, -2.7 and -5.5 mV
+      with no mismatch, against the 2 mV of the systematic rows.
+   b. Input pair 1.0/1.0: 5.8 mV.
+   c. Isolation 2.0/0.5: weight of the cross-coupled nfets 0.73 and 0.92.
+   d. Reset pfets on ``xa`` and ``xb``: weights 0.75 for the input pair and
+      0.33 for the cross-coupled nfets, for about 29 fJ more a decision
+      (section 15, attempt a).
+   e. Low-Vt cross-coupled nfets (``nfet_01v8_lvt``, same sizes): ``xa`` and
+      ``xb`` rest 0.11 V higher at ss_cold and 0.16 V at ff_hot, the tail
+      settles 24 to 79 mV below them, and the weight of the cross-coupled
+      nfets is about 0.05 at tt, at most 0.09 at ss_cold, sf_hot and fs_hot
+      and 0.16 at ff_hot (0.10 to 0.39 with the bitlines 50 mV higher).
+
+   Fix: e, with the quad under one low-Vt implant 0.18 um past its
+   diffusion. ``signoff run signoff/column.toml`` gave 4.01 mV at tt,
+   3.61 mV at ss_cold and 4.54 mV at ff_hot, 30 samples each; the pooled
+   figures are in the datasheet, section 7. A 30-sample figure scatters
+   widely: on a copy of the bench at ff_hot, 30 draws gave 4.60 mV with every
+   device drawn and 3.86 mV with the input pair's mismatch alone, and 100
+   further draws of the input pair gave 3.09 mV, against 2.83 mV from the
+   kit's model. With ``trtol=1``, ``reltol=1e-4`` and a 20 ps step limit the
+   same 30 draws gave 4.54 against 4.60 mV, each threshold within 0.34 mV.

@@ -21,7 +21,7 @@ SENSE_AMP = {
     "is":    (1.0,  0.50, 1),    # XMisa XMisb, isolation pfets
     "ia":    (2.0,  1.00, 2),    # XMia* XMib*, input pair
     "tl":    (1.0,  0.15, 2),    # XMtl*, tail
-    "na":    (2.0,  0.25, 2),    # XMna* XMnb*, cross-coupled nfets
+    "na":    (2.0,  0.25, 2),    # XMna* XMnb*, cross-coupled nfets, low Vt
     "pa":    (0.5,  0.30, 2),    # XMpa* XMpb*, cross-coupled pfets
     "ro":    (0.5,  0.15, 1),    # XMroa XMrob, reset
     "bn":    (0.5,  0.15, 1),    # XMban XMbbn, buffer nfets
@@ -48,7 +48,7 @@ LAYERS = {
     "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
     "via3": (70, 44), "met4": (71, 20),
     "nsdm": (93, 44), "psdm": (94, 20),
-    "npc": (95, 20), "hvtp": (78, 44),
+    "npc": (95, 20), "hvtp": (78, 44), "lvtn": (125, 44),
     "li_label": (67, 5), "met1_label": (68, 5), "met2_label": (69, 5),
     "li_pin": (67, 16), "met1_pin": (68, 16), "met2_pin": (69, 16),
 }
@@ -877,6 +877,9 @@ def latch(second):
     lower, _ = pair_row(y_top, w_na, [("d", "oa"), ("g", "ob", l_na), ("d", "xa")])
     crossover(x_inner, mirror(x_inner), upper, lower, y_a, y_b)
     gate_to_drain(upper, lower, y_meet)
+
+    # low-Vt implant across the quad, 0.18 um past its diffusion
+    box("lvtn", 0.0, lower.across[0] - 0.18, WIDTH, upper.across[1] + 0.18)
 
     # first pfet row, its outer drains and cross gates under the lower nfet row
     y = y_top - w_na

@@ -19,11 +19,12 @@
 .param sae_on  = 4.65n
 .param edge    = 100p
 .param step    = 20p
-.param start   = 0.2n
+.param first   = 0.5n
 .param read    = 2n
 
-* decision 0 sets the output latch, decision 1 takes the test split
-.param fall0   = {start}
+* Decision 0 sets the output latch and decision 1 takes the test split. The
+* run starts in precharge, first ahead of decision 0's release.
+.param fall0   = {first - pre_off}
 .param fall1   = {fall0 + period}
 .param fall2   = {fall1 + period}
 .param split0  = {fall0 + pre_off + settle}

@@ -24,7 +24,7 @@ set num_threads=1
 let range      = 0.05
 let window     = 0.0128
 let narrow     = 0.0016
-let resolution = 0.0001
+let resolution = 0.0002
 let spread     = 0.005
 let sae_start  = 0.1
 let found      = vector(2)

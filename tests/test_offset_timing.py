@@ -59,9 +59,9 @@ def test_cycle_is_the_macros_at_ss_cold():
 def test_two_decisions_on_floating_bitlines(tmp_path, prev):
     time, pre, sae, step = stimulus(tmp_path, prev)
     period, pre_on, pre_off = parameter("period"), parameter("pre_on"), parameter("pre_off")
-    sae_on, settle, start, read = parameter("sae_on"), parameter("settle"), parameter("start"), parameter("read")
+    sae_on, settle, first, read = parameter("sae_on"), parameter("settle"), parameter("first"), parameter("read")
     gain, vread = parameter("gain"), parameter("vread")
-    falls = start + period * np.arange(3)
+    falls = first - pre_off + period * np.arange(3)
 
     # precharge ends pre_off after each fall of sae and starts again pre_on after it
     half = VDD / 2

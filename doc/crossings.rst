@@ -52,8 +52,8 @@ of the third release (the bitcell has not changed since). The offset is the
 nominal threshold of the extracted slice after a stored 0 and a stored 1, and
 the read bench runs the macro with sixteen extracted slices at the stated
 minimum clock, 3.2 ns high in a 6 ns cycle; both were run again on the
-circuits of the fourth release (``make crossings``, macro part, commit
-``85a915a``).
+circuits of commit ``ff16655`` (the macro part of ``make crossings``), with
+the offset bench's bitlines floating as in a read.
 
 .. list-table::
    :header-rows: 1
@@ -79,30 +79,30 @@ circuits of the fourth release (``make crossings``, macro part, commit
      - 0.021
      - 0.026
    * - Sense threshold, previous 0 / 1 (mV)
-     - 0.25 / -0.30
-     - -0.15 / 0
-     - -0.05 / 0
-     - -0.25 / 0
+     - -0.43 / 0.00
+     - -0.69 / -0.09
+     - -0.43 / -0.26
+     - -0.68 / -0.03
    * - Fast split (mV)
      - 174
      - 174
-     - 249
+     - 248
      - 251
    * - Robust split (mV)
-     - 781
-     - 553
-     - 885
-     - 635
+     - 802
+     - 564
+     - 894
+     - 644
    * - Fast access (ns)
-     - 3.14
-     - 2.36
-     - 1.49
-     - 2.28
+     - 3.09
+     - 2.33
+     - 1.48
+     - 2.27
    * - Robust access (ns)
      - 3.27
-     - 2.43
-     - 1.55
-     - 2.37
+     - 2.44
+     - 1.57
+     - 2.38
    * - Read and skew bits wrong
      - 0
      - 0
@@ -110,7 +110,7 @@ circuits of the fourth release (``make crossings``, macro part, commit
      - 0
    * - Read energy (pJ)
      - 5.22
-     - 5.92
+     - 5.91
      - 8.23
      - 8.95
 
@@ -119,7 +119,7 @@ misses its 6 pJ limit at ff_cold and ss_hot_high_supply (it binds at tt only).
 The crossings configuration triples every time limit (``patience = 3``),
 since a read at ff_cold once needed more than the bench's limit. The
 sign-off corners do not include ff_cold. Every fast read right after a
-robust read of the complement held at least 176 mV.
+robust read of the complement held at least 181 mV.
 
 The figures at ss_cold_rc_low equal those at ss_cold to within 0.2 mV and
 3 ps. The macro has no kit resistor or capacitor, and the extracted slice's

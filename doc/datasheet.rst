@@ -207,55 +207,54 @@ too.
      - 1.80
      - 25
      - 222
-     - 698
-     - 2.16
-     - 2.25
-     - 6.88
-     - 224
+     - 705
+     - 2.15
+     - 2.26
+     - 6.93
+     - 227
    * - ss_cold
      - 1.62
      - -40
      - 174
-     - 781
-     - 3.14
+     - 802
+     - 3.09
      - 3.27
      - 5.22
-     - 176
+     - 195
    * - sf_hot
      - 1.62
      - 105
      - 184
-     - 611
-     - 2.74
+     - 623
+     - 2.71
      - 2.83
      - 5.62
-     - 184
+     - 190
    * - fs_hot
      - 1.62
      - 105
-     - 180
-     - 480
-     - 2.78
-     - 2.87
+     - 181
+     - 486
+     - 2.76
+     - 2.88
      - 5.90
-     - 184
+     - 186
    * - ff_hot
      - 1.98
      - 105
-     - 242
-     - 691
+     - 245
+     - 700
      - 1.73
-     - 1.80
+     - 1.81
      - 9.51
-     - 257
+     - 258
 
 Every read in the ``read`` bench was right at every corner: 192 bits and 32
-bits of the skewed reads each. The robust split is 2.7 to 4.5 times the fast
-split, and robust access is 0.07 to 0.13 ns longer than fast access.
-Robust-mode energy is not measured. At every corner but sf_hot the least
-fast split is a read right after a write of another row with the opposite
-word (``split_fast_after_write_mv``); at sf_hot it is the fast read right
-after the robust read of the complement.
+bits of the skewed reads each. The robust split is 2.7 to 4.6 times the fast
+split, and robust access is 0.08 to 0.18 ns longer than fast access.
+Robust-mode energy is not measured. At every corner the least fast split is
+a read right after a write of another row with the opposite word
+(``split_fast_after_write_mv``).
 
 4. Clock
 ========
@@ -283,34 +282,33 @@ Shorter phases were tried at ss_cold with the ``read`` bench (run L,
      - 2.8
      - 0 of 224
      - 173
-     - 784
-     - not kept
+     - 801
+     - 3.09
    * - 2.4
      - 2.8
      - 0 of 224
-     - 173
-     - 786
-     - 3.14
+     - 170
+     - 796
+     - 3.09
    * - 3.2
      - 2.2
      - 0 of 224
-     - 120
-     - 740
-     - 3.45
+     - 123
+     - 764
+     - 3.09
    * - 3.2
      - 1.8
-     - 139 of 224
-     - -8.7
-     - 533
+     - 108 of 224
+     - -9.6
+     - 560
      - no value
 
-A 2.4 ns high phase still read every bit right with the same splits, so the
-stated high phase keeps at least 0.8 ns of margin at ss_cold. A shorter low phase leaves the bitlines and the amplifiers'
-inputs short of the supply when the next row opens. At 2.2 ns the least fast
-split fell from 174 to 120 mV (a read right after a write), and at 1.8 ns
-fast reads returned wrong words. The 2.8 ns low phase keeps 0.6 ns of margin
-over the last clean run. The run at 2.7 ns high came from an earlier
-``make clock-limits`` on the same circuits, whose access figure was not kept.
+A 2.4 ns high phase still read every bit right with nearly the same splits,
+so the stated high phase keeps at least 0.8 ns of margin at ss_cold. A shorter
+low phase leaves the bitlines and the amplifiers' inputs short of the supply
+when the next row opens. At 2.2 ns the least fast split fell from 174 to
+123 mV (a read right after a write), and at 1.8 ns fast reads returned wrong
+words. The 2.8 ns low phase keeps 0.6 ns of margin over the last clean run.
 
 The benches use the clock periods below.
 
@@ -351,7 +349,7 @@ extracted slices in the macro, the same cycle and the same fast reads, and
 gives each block its own supply: inside each slice the amplifier, precharge,
 write driver and bitcells have their own supply pins in the extracted
 netlist, so the drawn wiring of each block is in its figure. The blocks add
-up to 6.878 pJ, the ``read`` bench's figure at tt (6.8776 pJ, run S), within
+up to 6.931 pJ, the ``read`` bench's figure at tt (6.9305 pJ, run S), within
 0.01 %. The specification's row is 6 pJ, and it is missed (section 11).
 
 .. list-table::
@@ -360,21 +358,21 @@ up to 6.878 pJ, the ``read`` bench's figure at tt (6.8776 pJ, run S), within
    * - Block
      - Energy (pJ)
    * - Sense amplifiers, 16, with their drawn wiring
-     - 3.885
+     - 3.979
    * - Control, including the ``sae`` driver
-     - 1.900
+     - 1.901
    * - Decoder and wordlines
      - 0.436
    * - Bitline precharge
-     - 0.344
+     - 0.302
    * - Replica
-     - 0.225
+     - 0.224
    * - Write drivers
-     - 0.087
+     - 0.088
    * - Bitcells
      - 0.000
    * - Total
-     - 6.878
+     - 6.931
 
 The extracted capacitance of each clocked net of the amplifier and of the
 slice's ``sae`` line is listed below, from the slice's extraction
@@ -489,9 +487,9 @@ pins and not for its 26 flip-flops. The redraw of the sense amplifier in
 ============================
 
 Every figure below names its run. The runs are listed first. The circuits of
-``250e3bc`` are those of run S; the later commits changed benches, the
-model and documents, and run S repeats the ``read`` bench's figures of run R
-at ss_cold within 0.2 mV and 3 ps.
+``a6f71c4`` are those of run S; the next commit changed the offset bench
+alone, and run S repeats the ``read`` bench's figures of run R at ss_cold to
+the last digit.
 
 .. list-table::
    :header-rows: 1
@@ -501,30 +499,30 @@ at ss_cold within 0.2 mV and 3 ps.
      - Command
      - Scope
    * - S
-     - ``.ci/run`` of commit ``d9f82a7`` in a fresh clone with an empty HOME (``signoff run`` of ``signoff/column.toml`` and ``signoff/sram16x16.toml``)
+     - ``.ci/run`` of commit ``ff16655`` in a fresh clone with an empty HOME (``signoff run`` of ``signoff/column.toml`` and ``signoff/sram16x16.toml``)
      - Every row at every corner of its configuration
    * - M
      - ``make offset-mismatch``
-     - ``offset`` bench, 300 samples with seed 7 and 300 with seed 2027, extracted slice at the five corners, pooled, on the circuits of ``250e3bc``
+     - ``offset`` bench, 300 samples with seed 7 and 300 with seed 2027, extracted slice at the five corners, pooled, on commit ``ff16655``
    * - C
      - ``make cell-mismatch``
      - ``snm`` and ``write_margin`` benches, 300 samples with seed 7 and 300
        with seed 2027 at the five corners, schematic bitcell
    * - L
      - ``make clock-limits``
-     - ``read`` bench at ss_cold with a 2.4 or 2.7 ns high phase or a 1.8 or 2.2 ns low phase, on the circuits of ``250e3bc``
+     - ``read`` bench at ss_cold with a 2.4 or 2.7 ns high phase or a 1.8 or 2.2 ns low phase, on commit ``ff16655``
    * - T
      - ``make read-tight``
-     - ``read`` bench at ss_cold against a run with ``reltol=1e-4`` and a 20 ps step limit, on the circuits of ``250e3bc``
+     - ``read`` bench at ss_cold against a run with ``reltol=1e-4`` and a 20 ps step limit, on the circuits of ``a6f71c4``
    * - E
      - ``signoff sim benches/energy.toml energy --corner tt`` (the ``make energy`` run)
-     - Energy of each block, tt, on the circuits of ``250e3bc``
+     - Energy of each block, tt, on commit ``ff16655``
    * - X
      - ``make crossings``
-     - Bitcell benches at the four crossings from the third release (the bitcell has not changed), and the ``offset`` and ``read`` benches at the crossings on commit ``85a915a``
+     - Bitcell benches at the four crossings from the third release (the bitcell has not changed), and the ``offset`` and ``read`` benches at the crossings on commit ``ff16655``
    * - R
      - ``signoff sim signoff/sram16x16.toml read --corner ss_cold``
-     - The ``read`` bench at ss_cold whose waveforms section 2 plots, on the circuits of ``250e3bc``
+     - The ``read`` bench at ss_cold whose waveforms section 2 plots, on commit ``a6f71c4``
 
 The specification's rows are listed below. Run S labels every row of the
 models configuration "schematic" in its own table, although its offset and
@@ -544,7 +542,7 @@ The source column below therefore says where the column was extracted.
      - Status
    * - Sense amplifier offset sigma
      - at most 6 mV
-     - 2.66 mV
+     - 4.02 mV
      - tt, 30 samples
      - extracted slice
      - S
@@ -558,14 +556,14 @@ The source column below therefore says where the column was extracted.
      - met
    * - Bitline split at ``sae``, robust
      - at least 100 mV
-     - 480 mV
+     - 486 mV
      - fs_hot
      - extracted slice in the macro
      - S
      - met
    * - Read access, fast
      - at most 4 ns
-     - 3.14 ns
+     - 3.09 ns
      - ss_cold
      - extracted slice in the macro
      - S
@@ -586,7 +584,7 @@ The source column below therefore says where the column was extracted.
      - met
    * - Read energy, fast
      - at most 6 pJ
-     - 6.88 pJ
+     - 6.93 pJ
      - tt
      - extracted slice in the macro
      - S
@@ -600,14 +598,14 @@ The source column below therefore says where the column was extracted.
      - met
    * - Model split error
      - at most 10 %
-     - 4.2 %
+     - 3.6 %
      - ss_cold, robust
      - model against extracted slice in the macro
      - S
      - met
    * - Model read failure, fast (stretch)
      - at most 1e-9
-     - 2e-29
+     - 1e-29
      - ss_cold
      - model
      - S
@@ -711,16 +709,22 @@ listed below.
      - ff_hot
      - schematic control and replica, slice wiring as loads
      - S
+   * - Sense amplifier offset sigma at ss_cold and ff_hot
+     - at most 6 mV
+     - 4.53 mV
+     - ff_hot, 30 samples
+     - extracted slice
+     - S
    * - Sense threshold with no mismatch, previous output 0
      - within 2 mV
-     - -0.45 mV
-     - sf_hot
+     - -0.82 mV
+     - ff_hot
      - extracted slice
      - S
    * - Sense threshold with no mismatch, previous output 1
      - within 2 mV
-     - -0.30 mV
-     - ss_cold
+     - -0.26 mV
+     - ff_hot
      - extracted slice
      - S
    * - Highest wordline, ``wr_en`` or ``sae`` during a 1 us supply ramp
@@ -746,7 +750,7 @@ The characterisation figures outside CI are listed below.
      - Value
      - Source and run
    * - Offset sigma, two 300-sample draws pooled
-     - 3.32 mV tt, 3.58 mV ss_cold, 3.56 mV sf_hot, 3.90 mV fs_hot, 3.39 mV ff_hot
+     - 3.07 mV tt, 2.84 mV ss_cold, 3.05 mV sf_hot, 3.13 mV fs_hot, 3.46 mV ff_hot
      - extracted slice, M
    * - Bitcell rows, two 300-sample draws at every corner
      - read SNM at least 323 mV (sf_hot), write trip point at least 413 mV
@@ -757,7 +761,7 @@ The characterisation figures outside CI are listed below.
      - section 4
      - extracted slice in the macro, L
    * - Read against tight step control
-     - fast split 2.8 %, robust split 0.7 %, access 0.3 % from the tight run
+     - fast split 2.7 %, robust split 0.7 %, access 0.3 % from the tight run
      - extracted slice in the macro, T
    * - Energy by block
      - section 5
@@ -779,6 +783,16 @@ bitcell has not changed).
 8. Eight-sigma margin
 =====================
 
+The offset is measured by the ``offset`` bench on one extracted slice whose
+bitlines float as a read leaves them. The slice's own precharge is released
+on the macro's timing of a fast read at ss_cold, a step through 1 fF puts the
+test split on the floating bitlines 0.1 ns later, and ``sae`` rises 4.65 ns
+after its previous fall and stays high to the end of the 6 ns cycle. The
+decision before it is taken on a 200 mV split toward the state that the
+output latch holds. The threshold is the split bl - blb at the start of
+``sae`` at which the output flips, found by bisection to 0.2 mV, and the
+offset is the mean of the thresholds after a 0 and after a 1.
+
 The specification asks that the sense amplifier decide every read with at
 least eight sigma of its own offset. The margin below is the least fast split
 of the ``read`` bench (run S), less the larger systematic offset of the
@@ -796,33 +810,33 @@ the corner (run M).
      - Margin (sigma)
    * - tt
      - 222
-     - 0.15
-     - 3.32
-     - 67
+     - 0.53
+     - 3.07
+     - 72
    * - ss_cold
      - 174
-     - 0.30
-     - 3.58
-     - 48
+     - 0.43
+     - 2.84
+     - 61
    * - sf_hot
      - 184
-     - 0.45
-     - 3.56
-     - 51
+     - 0.75
+     - 3.05
+     - 60
    * - fs_hot
-     - 180
-     - 0.15
-     - 3.90
-     - 46
+     - 181
+     - 0.51
+     - 3.13
+     - 58
    * - ff_hot
-     - 242
-     - 0.25
-     - 3.39
+     - 245
+     - 0.82
+     - 3.46
      - 71
 
-Every corner holds at least 46 sigma, almost six times the specification's
-eight, and the least is at fs_hot, where the sigma is largest. The model's
-own figure, ``margin_fast_sigma``, is in section 10.
+Every corner holds at least 57 sigma, seven times the specification's
+eight, and the least is at fs_hot, where the fast split is smallest for its
+sigma. The model's own figure, ``margin_fast_sigma``, is in section 10.
 
 
 9. Corner crossings
@@ -860,20 +874,20 @@ the macro with sixteen extracted slices.
      - 754
      - 659
    * - Sense threshold, previous 0 / 1 (mV)
-     - 0.25 / -0.30
-     - -0.15 / 0
-     - -0.05 / 0
-     - -0.25 / 0
+     - -0.43 / 0.00
+     - -0.69 / -0.09
+     - -0.43 / -0.26
+     - -0.68 / -0.03
    * - Split fast / robust (mV)
-     - 174 / 781
-     - 174 / 553
-     - 249 / 885
-     - 251 / 635
+     - 174 / 802
+     - 174 / 564
+     - 248 / 894
+     - 251 / 644
    * - Access fast / robust (ns)
-     - 3.14 / 3.27
-     - 2.36 / 2.43
-     - 1.49 / 1.55
-     - 2.28 / 2.37
+     - 3.09 / 3.27
+     - 2.33 / 2.44
+     - 1.48 / 1.57
+     - 2.27 / 2.38
    * - Read and skew bits wrong
      - 0
      - 0
@@ -881,7 +895,7 @@ the macro with sixteen extracted slices.
      - 0
    * - Read energy (pJ)
      - 5.22
-     - 5.92
+     - 5.91
      - 8.23
      - 8.95
 
@@ -939,46 +953,47 @@ figures at each corner are listed below (run S).
      - Noise estimate (mV)
    * - tt
      - 214 / 215
-     - 711 / 690
+     - 716 / 696
      - 3.0
-     - 2.11
-     - 1e-71
-     - 5.70
+     - 2.13
+     - 7e-78
+     - 3.85
    * - ss_cold
      - 176 / 171
-     - 819 / 787
-     - 4.2
-     - 3.08
-     - 2e-29
-     - 4.79
+     - 827 / 798
+     - 3.6
+     - 3.03
+     - 1e-29
+     - 4.20
    * - sf_hot
      - 183 / 180
-     - 631 / 621
+     - 623 / 628
      - 1.7
      - 2.65
-     - 6e-50
-     - 6.72
+     - 4e-56
+     - 4.93
    * - fs_hot
      - 177 / 174
-     - 486 / 473
-     - 2.7
+     - 490 / 477
+     - 2.6
      - 2.71
-     - 3e-53
-     - 6.31
+     - 1e-60
+     - 4.51
    * - ff_hot
-     - 251 / 254
-     - 699 / 691
-     - 1.2
-     - 1.70
-     - 2e-127
-     - 5.67
+     - 252 / 254
+     - 707 / 696
+     - 1.5
+     - 1.72
+     - 2e-151
+     - 2.20
 
 The split error is the worse mode's and meets the 10 % row at every corner,
-at most 4.2 % (ss_cold, robust). The fast read-failure probability is at most
-2e-29 per bit read, at ss_cold, against the stretch row's 1e-9. It rests on
-the normal fits far beyond the sampled range. The noise estimate rose from
-1.3 to 3.5 mV in the third release to 4.8 to 6.7 mV with the redrawn
-amplifier's smaller input pair, and it is an estimate. The planted short
+at most 3.6 % (ss_cold, robust). The fast read-failure probability is at most
+1e-29 per bit read, at ss_cold, against the stretch row's 1e-9. It rests on
+the normal fits far beyond the sampled range. The noise estimate was 1.3 to
+3.5 mV in the third release and 4.8 to 6.7 mV with the redrawn amplifier's
+smaller input pair, and it is 2.2 to 4.9 mV with the low-Vt cross-coupled
+nfets. It is an estimate. The planted short
 access device parts the model's fast split from the macro's by 26 to 51 %
 over the corners (run S's fault runs), so the fault is caught.
 
@@ -998,12 +1013,14 @@ OPEN.
    * - Item
      - State
    * - Read energy
-     - 6.88 pJ at tt against 6 pJ with sixteen extracted slices (run S).
+     - 6.93 pJ at tt against 6 pJ with sixteen extracted slices (run S).
        The redraw of the sense amplifier took it from 11.69 to 8.27 pJ, and
        three recorded attempts at the amplifier's own energy to 6.88 pJ
-       (Design failures, section 15). The amplifiers take 243 fJ a decision,
-       and their parts other than the input pair take at least 191 fJ of the
-       188 fJ that 6 pJ leaves them beside the other blocks at their floors.
+       (Design failures, section 15). The low-Vt cross-coupled nfets, which
+       hold the offset on floating bitlines, add 0.05 pJ (section 18). The
+       amplifiers take 249 fJ a decision, and their parts other than the
+       input pair take at least 191 fJ of the 188 fJ that 6 pJ leaves them
+       beside the other blocks at their floors.
    * - Power-up
      - The first write and read after a 1 us supply ramp are right at
        ss_cold and ff_hot, but ``rwl_b`` reaches 42.5 % of the supply at
@@ -1011,14 +1028,15 @@ OPEN.
        a share of the supply set by their capacitance until about 0.6 V
        (Design failures, section 11).
    * - Planted replica fault
-     - The fault that lets the replica tap close ``rwl`` is not caught,
-       since segment B's wordline carries 1.2 fF in place of a whole row's
-       20 fF (Design failures, section 10.5).
+     - The fault that lets the replica tap close ``rwl`` gives 2 extra
+       ``sae`` pulses in the ``hold`` bench at ff_hot (run S) but none with
+       ``reltol=1e-4``, so the catch rests on the step control (Design
+       failures, section 18.5).
    * - March self-test, multiplexed bank
      - Placed in a later release by the specification, not built.
    * - CI run time
-     - ``.ci/run`` took 291.2 CPU-minutes against the budget of 180 (run S),
-       and 80 minutes on 8 cores. The rows' five corners on sixteen
+     - ``.ci/run`` took 264.4 CPU-minutes against the budget of 180 (run S),
+       and 79 minutes on 8 cores. The rows' five corners on sixteen
        extracted slices set most of it (Design failures, section 17).
    * - Sign-off labels
      - The sign-off's table labels the models configuration's rows

@@ -193,7 +193,7 @@ the fix that the design carries and the test or run that covers it.
      - The amplifier is redrawn in 2 x 2 quads with short routes, the
        ``sae`` driver is sized for the lighter net, and three attempts cut
        the amplifier's own energy (Design failures, section 15).
-     - ``read`` bench at tt (row ``read_energy``, 6.88 pJ, unmet and listed
+     - ``read`` bench at tt (row ``read_energy``, 6.93 pJ, unmet and listed
        with its analysis) and ``make energy`` by block with the drawn
        wiring. The extracted capacitance of each clocked net is in the
        datasheet.
@@ -203,8 +203,8 @@ the fix that the design carries and the test or run that covers it.
      - serious
      - The design's sigma is the pooled figure of two draws.
      - ``make offset-mismatch``: seeds 7 and 2027, 300 samples each, at all
-       five corners on the extracted slice, pooled (at most 3.90 mV, at
-       fs_hot).
+       five corners on the extracted slice, pooled (at most 3.46 mV, at
+       ff_hot).
    * - R4-4
      - The fast split moved with the simulator's step control.
      - minor

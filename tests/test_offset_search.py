@@ -82,15 +82,6 @@ def test_resolution(tmp_path):
     assert figures["offset_prev1_mv"] == pytest.approx(-0.987, abs=0.21)
 
 
-def test_split_read_at_the_last_rise_of_sae(tmp_path):
-    # with the step after the last rise of sae, the split there is zero
-    def late(deck):
-        return deck.replace("Vstep  step   0 pwl(0 0 0.3n 0 0.4n 1)", "Vstep  step   0 pwl(0 0 1.2n 0 1.3n 1)")
-    code, figures = run_search(tmp_path, "3m", edit=late)
-    assert code != 0
-    assert not figures
-
-
 # ------------------------------------------------------------------------------
 # Failures
 # ------------------------------------------------------------------------------
@@ -108,33 +99,25 @@ def test_split_that_jumps_at_the_threshold_fails(tmp_path):
     assert not figures
 
 
-def test_missing_sae_fails(tmp_path):
-    def flat(deck):
-        return re.sub(r"^Vsae .*$", "Vsae sae 0 0", deck, flags=re.M)
-    code, figures = run_search(tmp_path, "3m", edit=flat)
-    assert code != 0
-    assert not figures
+# Each edit breaks the deck: the step after the last rise of sae leaves no
+# split there, a flat sae has no rise, and the comparator is inverted, its
+# output renamed or held between the rails.
+BROKEN = {
+    "step_after_sae": ("Vstep  step   0 pwl(0 0 0.3n 0 0.4n 1)", "Vstep  step   0 pwl(0 0 1.2n 0 1.3n 1)"),
+    "no_sae": ("Vsae sae 0 pwl(0 0 0.1n 0 0.15n {vdd} 0.25n {vdd} 0.3n 0 1.0n 0 1.05n {vdd})", "Vsae sae 0 0"),
+    "inverted": ("u(v(bl) - v(blb)", "u(v(blb) - v(bl)"),
+    "no_output": ("Bcmp dout 0", "Bcmp out 0"),
+    "between_rails": ("v = {vdd} * u(", "v = {vdd / 2} + 0 * u("),
+}
 
 
-def test_inverted_comparator_fails(tmp_path):
-    def invert(deck):
-        return deck.replace("u(v(bl) - v(blb)", "u(v(blb) - v(bl)")
-    code, figures = run_search(tmp_path, "3m", edit=invert)
-    assert code != 0
-    assert not figures
+@pytest.mark.parametrize("name", BROKEN)
+def test_broken_deck_fails(tmp_path, name):
+    old, new = BROKEN[name]
 
-
-def test_missing_output_fails(tmp_path):
-    def rename(deck):
-        return deck.replace("Bcmp dout 0", "Bcmp out 0")
-    code, figures = run_search(tmp_path, "3m", edit=rename)
-    assert code != 0
-    assert not figures
-
-
-def test_output_between_rails_fails(tmp_path):
-    def halve(deck):
-        return deck.replace("v = {vdd} * u(", "v = {vdd / 2} + 0 * u(")
-    code, figures = run_search(tmp_path, "3m", edit=halve)
+    def edit(deck):
+        assert old in deck
+        return deck.replace(old, new)
+    code, figures = run_search(tmp_path, "3m", edit=edit)
     assert code != 0
     assert not figures

@@ -33,7 +33,7 @@ its extracted netlists. The top level
 
 ## 2. Results
 
-The figures below come from one `.ci/run` of commit `d9f82a7` in a fresh
+The figures below come from one `.ci/run` of commit `ff16655` in a fresh
 clone with an empty HOME (`signoff run` of both configurations, run S of the
 datasheet). Every macro bench simulates sixteen extracted slices (Magic's
 extraction of the drawn slice, with wiring capacitance), the control, replica
@@ -46,16 +46,16 @@ corner or sample is given.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
-| Sense amplifier offset sigma | ≤ 6 mV | 2.66 mV | tt, 30 samples | extracted slice | met |
+| Sense amplifier offset sigma | ≤ 6 mV | 4.02 mV | tt, 30 samples | extracted slice | met |
 | Bitline split at sae, fast | ≥ 50 mV | 174 mV | ss_cold | extracted slice in the macro | met |
-| Bitline split at sae, robust | ≥ 100 mV | 480 mV | fs_hot | extracted slice in the macro | met |
-| Read access, fast | ≤ 4 ns | 3.14 ns | ss_cold | extracted slice in the macro | met |
+| Bitline split at sae, robust | ≥ 100 mV | 486 mV | fs_hot | extracted slice in the macro | met |
+| Read access, fast | ≤ 4 ns | 3.09 ns | ss_cold | extracted slice in the macro | met |
 | Read access, robust | ≤ 7 ns | 3.27 ns | ss_cold | extracted slice in the macro | met |
 | Read SNM | ≥ 100 mV | 326 mV | sf_hot, sample 18 | schematic cell | met |
-| Read energy, fast | ≤ 6 pJ | 6.88 pJ | tt | extracted slice in the macro | missed |
+| Read energy, fast | ≤ 6 pJ | 6.93 pJ | tt | extracted slice in the macro | missed |
 | Hold leakage (stretch) | ≤ 2 uA | 0.037 uA | ff_hot | schematic cells | met |
-| Model split error | ≤ 10 % | 4.2 % | ss_cold, robust | model against extracted slice in the macro | met |
-| Model read failure, fast (stretch) | ≤ 1e-9 | 2e-29 | ss_cold | model | met |
+| Model split error | ≤ 10 % | 3.6 % | ss_cold, robust | model against extracted slice in the macro | met |
+| Model read failure, fast (stretch) | ≤ 1e-9 | 1e-29 | ss_cold | model | met |
 | Patterns, both modes | 0 of ≥ 1536 bits wrong | 0 of 1552 | tt | extracted slice in the macro | met |
 | Checkerboard and inverse, both modes | 0 of ≥ 1024 bits wrong | 0 of 1040 | every corner | extracted slice in the macro | met |
 | Sequencer bench | 0 failures, ≥ 200 checks | 0 of 60602 | RTL | | met |
@@ -70,11 +70,11 @@ with the opposite word.
 
 | Corner | Split fast (mV) | Split robust (mV) | Access fast (ns) | Access robust (ns) | Energy fast (pJ) |
 |---|---|---|---|---|---|
-| tt | 222 | 698 | 2.16 | 2.25 | 6.88 |
-| ss_cold | 174 | 781 | 3.14 | 3.27 | 5.22 |
-| sf_hot | 184 | 611 | 2.74 | 2.83 | 5.62 |
-| fs_hot | 180 | 480 | 2.78 | 2.87 | 5.90 |
-| ff_hot | 242 | 691 | 1.73 | 1.80 | 9.51 |
+| tt | 222 | 705 | 2.15 | 2.26 | 6.93 |
+| ss_cold | 174 | 802 | 3.09 | 3.27 | 5.22 |
+| sf_hot | 184 | 623 | 2.71 | 2.83 | 5.62 |
+| fs_hot | 181 | 486 | 2.76 | 2.88 | 5.90 |
+| ff_hot | 245 | 700 | 1.73 | 1.81 | 9.51 |
 
 The project adds rows of its own for cases from the design reviews and for
 power-up.
@@ -87,26 +87,30 @@ power-up.
 | Address, we and din 0.35 ns behind `wl_en`, bits wrong | 0 | 0 of 32 | every corner | extracted slice in the macro |
 | Routed address behind `wl_en` | ≤ 0.35 ns | -0.037 ns | routed | |
 | Extra `sae` pulses in a 20 us high phase | 0 | 0 | ff_hot | schematic control and replica, slice wiring as loads |
-| Sense threshold with no mismatch, previous output 0 | within ±2 mV | -0.45 mV | sf_hot | extracted slice |
-| Sense threshold with no mismatch, previous output 1 | within ±2 mV | -0.30 mV | ss_cold | extracted slice |
+| Sense amplifier offset sigma at ss_cold and ff_hot | ≤ 6 mV | 4.53 mV | ff_hot, 30 samples | extracted slice |
+| Sense threshold with no mismatch, previous output 0 | within ±2 mV | -0.82 mV | ff_hot | extracted slice |
+| Sense threshold with no mismatch, previous output 1 | within ±2 mV | -0.26 mV | ff_hot | extracted slice |
 | Highest wordline, `wr_en` or `sae` during a 1 us supply ramp | ≤ 10 % of vdd | 42.5 % (`rwl_b`) | ss_cold | extracted slice in the macro |
 | First write and read after the ramp, bits wrong | 0 of ≥ 16 | 0 of 16 | ss_cold, ff_hot | extracted slice in the macro |
 
 The items open in `signoff/pending`, which CI prints, are these, so the
 sign-off of the macro ends SIGNOFF OPEN; the slice's own sign-off
-(`signoff/column.toml`) ends SIGNOFF PASS. The read energy is 6.88 pJ at tt against 6 pJ.
+(`signoff/column.toml`) ends SIGNOFF PASS. The read energy is 6.93 pJ at tt against 6 pJ.
 The sense amplifier was redrawn in 2 x 2 common-centroid quads, which took
 the read from 11.69 to 8.27 pJ, and three recorded attempts at the
 amplifier's own energy brought it to 6.88 pJ with the pooled offset kept
 under 5 mV; the analysis of Design failures, section 15, shows that the
 amplifiers' parts other than the input pair already take more than the
-188 fJ a decision that 6 pJ leaves them. During a 1 us supply ramp the
+188 fJ a decision that 6 pJ leaves them. The low-Vt cross-coupled nfets,
+which keep the offset under 6 mV on floating bitlines (Design failures,
+section 18), add 0.05 pJ to the 6.88 pJ. During a 1 us supply ramp the
 control lines float at a share of the supply set by their capacitance until
 about 0.6 V, so `rwl_b` reaches 42.5 % of the supply at ss_cold against 10 %
 (Design failures, section 11). The planted fault that lets the replica tap
-close `rwl` is not caught since segment B's wordline carries its own load
-and not a whole row's (Design failures, section 10.5). CI took 291.2
-CPU-minutes against the budget of 180 (section 4). The March self-test and
+close `rwl` is caught by the `hold` bench at the default step control but
+not with `reltol=1e-4`, so its catch is listed as resting on the simulator
+(Design failures, section 18.5). CI took 264.4 CPU-minutes against the
+budget of 180 (section 4). The March self-test and
 the multiplexed bank are later parts of the specification and are not
 built.
 
@@ -129,11 +133,11 @@ since ngspice has no periodic noise analysis.
 
 | Corner | Split fast, model / transistors (mV) | Split robust, model / transistors (mV) | Error (%) | Fast read failure | Noise estimate (mV) |
 |---|---|---|---|---|---|
-| tt | 214 / 215 | 711 / 690 | 3.0 | 1e-71 | 5.70 |
-| ss_cold | 176 / 171 | 819 / 787 | 4.2 | 2e-29 | 4.79 |
-| sf_hot | 183 / 180 | 631 / 621 | 1.7 | 6e-50 | 6.72 |
-| fs_hot | 177 / 174 | 486 / 473 | 2.7 | 3e-53 | 6.31 |
-| ff_hot | 251 / 254 | 699 / 691 | 1.2 | 2e-127 | 5.67 |
+| tt | 214 / 215 | 716 / 696 | 3.0 | 7e-78 | 3.85 |
+| ss_cold | 176 / 171 | 827 / 798 | 3.6 | 1e-29 | 4.20 |
+| sf_hot | 183 / 180 | 623 / 628 | 1.7 | 4e-56 | 4.93 |
+| fs_hot | 177 / 174 | 490 / 477 | 2.6 | 1e-60 | 4.51 |
+| ff_hot | 252 / 254 | 707 / 696 | 1.5 | 2e-151 | 2.20 |
 
 The planted fault `bitcell_access_short` draws the bitcell schematic's access
 devices at the minimum length while the drawn slice keeps 0.35 um. The
@@ -148,11 +152,11 @@ These runs are make targets, run on the circuits of this release.
 
 | Run | Command | Figures | Source |
 |---|---|---|---|
-| Offset, two 300-sample draws (seeds 7 and 2027) at the five corners, pooled | `make offset-mismatch` | pooled sigma 3.32 mV at tt, 3.58 mV at ss_cold, 3.56 mV at sf_hot, 3.90 mV at fs_hot, 3.39 mV at ff_hot; the two draws differ by at most 0.21 mV | extracted slice |
+| Offset on floating bitlines, two 300-sample draws (seeds 7 and 2027) at the five corners, pooled | `make offset-mismatch` | pooled sigma 3.07 mV at tt, 2.84 mV at ss_cold, 3.05 mV at sf_hot, 3.13 mV at fs_hot, 3.46 mV at ff_hot; the two draws differ by at most 0.26 mV | extracted slice |
 | Bitcell mismatch rows, two 300-sample draws (seeds 7 and 2027) at the five corners | `make cell-mismatch` | least read SNM 323 mV (sf_hot), least write trip point 413 mV and largest sigma over mean 0.041 (fs_hot), against 100 mV, 0 mV and 0.2 | schematic cell |
-| Clock phases below the stated minimum, ss_cold | `make clock-limits` | 0 bits wrong at a 2.4 ns high phase and at a 2.2 ns low phase (fast split 120 mV); 139 of 224 bits wrong at a 1.8 ns low phase | extracted slice in the macro |
-| Read bench against tight step control, ss_cold | `make read-tight` | fast split 173.9 against 169.3 mV (2.8 %), robust split 781.3 against 775.8 mV (0.7 %), access 3.141 against 3.133 ns and 3.272 against 3.262 ns (0.3 %), within the 5 % asked | extracted slice in the macro |
-| Energy by block, tt | `make energy` | sense amplifiers 3.885, control 1.900, decoder 0.436, precharge 0.344, replica 0.225, write 0.087 pJ; 6.878 pJ in all | extracted slice in the macro |
+| Clock phases below the stated minimum, ss_cold | `make clock-limits` | 0 bits wrong at a 2.4 ns high phase and at a 2.2 ns low phase (fast split 123 mV); 108 of 224 bits wrong at a 1.8 ns low phase | extracted slice in the macro |
+| Read bench against tight step control, ss_cold | `make read-tight` | fast split 174.1 against 169.5 mV (2.7 %), robust split 801.6 against 795.6 mV (0.7 %), access 3.092 against 3.082 ns and 3.272 against 3.264 ns (0.3 %), within the 5 % asked | extracted slice in the macro |
+| Energy by block, tt | `make energy` | sense amplifiers 3.979, control 1.901, decoder 0.436, precharge 0.302, replica 0.224, write 0.088 pJ; 6.931 pJ in all | extracted slice in the macro |
 | Corner crossings | `make crossings` | table in `doc/crossings.rst` | schematic cell, extracted slice |
 
 ## 3. Commands
@@ -202,21 +206,21 @@ The characterisation runs outside CI are make targets, each writing under
 
 ## 4. Run time
 
-The CI run of section 2 took 80 minutes on this machine's 8 cores, with six
-runs at a time, and 291.2 CPU-minutes (user plus system time of `.ci/run`,
+The CI run of section 2 took 79 minutes on this machine's 8 cores, with six
+runs at a time, and 264.4 CPU-minutes (user plus system time of `.ci/run`,
 which it prints at its end), against the budget of 180. The overrun stands
-in `signoff/pending`. A 2-core machine would need about 150 minutes, beyond
-CI's 120. A sampler of the run's processes gave, in CPU-minutes: `corners`
-86 (five runs of about 17), `read` 56 (five of about 11), `patterns` 25,
-`model` 22 and the same again for the planted fault aimed at it, `offset`
-21 over both configurations, the uncaught replica fault's `hold` run 11,
-`power_up` 6, and the tests, the flow and the rest the remainder. The
+in `signoff/pending`. A 2-core machine would need about 135 minutes, beyond
+CI's 120. The run folders' times give, in minutes of one core: `corners` 71
+(five runs of about 14), `read` 48 (five of about 10), `model` 40 and about
+as much again for the planted fault aimed at it, `patterns` 22, `offset` 20
+over both configurations (125 runs), the replica fault's `hold` run 7,
+`power_up` 5, and the tests, the flow and the rest the remainder. The
 longest single run is the `patterns` bench at tt, 148 cycles of 6 ns,
-about 25 minutes. A macro run costs about 10 CPU-seconds a 6 ns cycle with
+about 22 minutes. A macro run costs about 10 CPU-seconds a 6 ns cycle with
 sixteen extracted slices, and the rows fix the corners and the bits that the
 function benches must read, so the cost follows from them; the offset
 search, the operating point of the macro benches and the model's decks were
-cut, and no bench was shortened (Design failures, section 17). A macro run
+cut, and no bench was shortened (Design failures, sections 17 and 18). A macro run
 holds about 2.5 GB. The function benches (`patterns`, `corners`) run with
 `bypass` and the standard SPICE truncation tolerance, because they judge
 bits and not edges, and the `read` bench keeps XSPICE's tight tolerance for
